@@ -1,0 +1,46 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+CORNER := tt_025C_1v80
+CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_8 sky130_fd_sc_hd__lpflow_clkbufkapwr_2
+
+.PHONY: run test install extract lib gates signoff update-lib unseen-points clean
+
+run: install lib gates
+
+test: install
+	bash scripts/check.sh
+
+install: $(BIN)/basalt-arrival
+
+$(BIN)/basalt-arrival: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+extract:
+	signoff extract signoff/basalt.toml $(CELLS)
+
+lib: install extract
+	$(BIN)/basalt-arrival characterise --corner $(CORNER) --cells $(CELLS)
+
+gates:
+	$(BIN)/basalt-arrival unseen-gate --library build/lib/basalt_lpflow__$(CORNER).lib \
+	    --points tests/cases/unseen/$(CORNER).json --results build/characterise/$(CORNER)/unseen.json
+	$(BIN)/basalt-arrival capacitance-check --summary build/characterise/$(CORNER)/summary.json
+
+signoff:
+	signoff run signoff/basalt.toml
+
+# commit the fresh build as the library sample
+update-lib: lib
+	cp build/lib/basalt_lpflow__$(CORNER).lib lib/
+
+# once, when the grid changes: draw the unseen points from the committed library
+unseen-points: install
+	$(BIN)/basalt-arrival unseen-points --library lib/basalt_lpflow__$(CORNER).lib \
+	    --output tests/cases/unseen/$(CORNER).json
+
+clean:
+	rm -rf build

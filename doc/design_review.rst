@@ -1,0 +1,232 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, each time by reviewers who had
+no part in it and were given only the specification and the plan. Concrete
+cases were worked through the plan step by step, in the first review with
+OpenSTA, Icarus and ngspice on this machine and in the second by reasoning
+alone, and only faults shown with a failing case were kept.
+
+.. list-table:: Findings of the first review (1.1 to 1.10) and cases of the second (2.1 to 2.3)
+   :header-rows: 1
+   :widths: 5 30 8 27 14 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1.1
+     - The SDF was planned with ``min::max`` triples. Icarus reads the empty
+       typ field and keeps the delays of the Verilog views, so a 0.100 ns
+       specify value stayed 0.100 ns under ``(0.200::0.350)``. Rounding to the
+       precision of the views loses up to 8 ps over 16 entries at 1 ps, and
+       negative delays (down to −170 ps in the kit's ff tables) are clipped
+       to zero.
+     - serious
+     - Triples are written as ``min:max:max`` and the playback is compiled
+       twice, with ``-Tmin`` and with ``-Tmax``. Views and testbench run at
+       ``1ns/1fs``. The playback must match the sum of the written values to
+       half a digit per entry, and it fails when it equals an unannotated run
+       or when ``vvp`` prints an SDF message. Arcs with a negative delay are
+       kept out of the playback and listed (the plan, section SDF and Verilog
+       views).
+     - SDF playback test on each path of the case set, both edges, min and
+       max analysis.
+     - Not built yet: ``sdf:icarus``, ``verilog:views``.
+   * - 1.2
+     - Timing the latch's D→Q as a through arc in min analysis puts Q at
+       0.204 ns, while OpenSTA launches Q from SLEEP_B at 0.256 ns. The 52 ps
+       gap is far outside the 0.5 ps bound. With SLEEP_B as plain data,
+       OpenSTA finds no path at all.
+     - serious
+     - The latch follows OpenSTA's rules (the plan, section Timing graph and
+       forward pass). ``set_case_analysis 1`` on SLEEP_B makes D→Q
+       combinational and 0 cuts it. With a clock on SLEEP_B, max analysis may
+       pass D→Q and min analysis launches from SLEEP_B. Otherwise the latch
+       cuts the path and the report says so. Paths that would borrow are
+       listed.
+     - Latch cases against OpenSTA under each of the three SDC set-ups.
+     - Not built yet: ``timing:latch``, ``compare:opensta``,
+       ``basalt:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present``.
+   * - 1.3
+     - Slews moved only together with arrivals. In the timing-graph lesson's
+       netlist, en has a transition and no input delay, so g/Y kept the
+       0.0344 ns slew of A and ffc/D arrived at 0.4396 ns instead of
+       0.4497 ns. Giving en a delay made the B path the worst and left the A
+       path with no way to be reported. The case table had also put 0.4497 ns
+       at g/Y, although it belongs to ffc/D.
+     - serious
+     - Slews are propagated over the whole graph apart from arrivals, and an
+       unconstrained port carries its transition. Trace-back takes
+       ``-through``. The case figures were corrected (the plan, section Case
+       set).
+     - Timing-graph lesson case and slew-merge case against OpenSTA.
+     - Not built yet: ``timing:graph``, ``reader:sdc``,
+       ``case:timing_graph_lesson``, ``case:slew_merge``.
+   * - 1.4
+     - The slew-merge case could not pass the 10% path gate against ngspice.
+       The deck holds SLEEP steady, while the graph-based path carries the
+       slew of SLEEP, which adds 12% at 8 loads and 69% at 64 loads. At 64
+       loads the lookups are 3.7 times past max_capacitance and beyond the
+       1.5 ns slew index, where extrapolation is 158 ps off.
+     - serious
+     - Path-based figures are compared with ngspice and graph-based figures
+       with OpenSTA. Each lookup off the grid, over max_capacitance or over
+       max_transition is printed by pin, and such stages are kept out of the
+       gates and listed.
+     - Slew-merge sweep from 1 to 64 loads, with equality to OpenSTA,
+       path-based figures against ngspice, and the off-grid report.
+     - Not built yet: ``case:slew_merge``, ``timing:liberty_arcs``,
+       ``reference:paths``, ``compare:opensta``.
+   * - 1.5
+     - A driver lookup at total capacitance breaks the 2 ps wire gate inside
+       the short-net class as first planned. With clkbufkapwr_2 driving 80 µm
+       of li1 the error is −5.4 ps, and 30 µm of li1 into clkinvkapwr_8 gives
+       +7.3 ps. A chain of three such stages is 21% slow, which also breaks
+       the 10% path gate.
+     - serious
+     - Each stage carries a shielding figure from its reduced pi (R·C2 over
+       the driver's table delay). The supported class lies below a limit
+       chosen from measured stage errors. Stages above it are marked, kept out
+       of the gates and listed with their measured error until effective
+       capacitance lands. Case 2.1 adds a rule to this fix.
+     - Stage sweep over li1, met1 and met3 lengths with each driver, giving
+       the limit and each listed class with its measured error.
+     - Not built yet: ``wire:reduced_pi``, ``reference:stages``,
+       ``reference:paths``, ``next:effective_capacitance``.
+   * - 1.6
+     - The kit median gate misses at the slow corner. At ss_100C_1v60 the
+       kit's tables are a median 13.7% slower than ngspice on the extracted
+       netlists at sign-off's sample points, against the 10% limit. The
+       ss_n40C corners come out at 10.5% to 10.8%, tt at 5.5% and
+       ff_n40C_1v95 at 7.9%.
+     - serious
+     - Each corner is measured for all five cells before it is built. A
+       corner that misses is left out, listed with its median, and the kit's
+       bias is reported as a finding. The gate is not eased and ``unlike_kit``
+       is not set (the plan, section Characterisation).
+     - Per-corner kit comparison by the sign-off ``reference`` check, named
+       in the report.
+     - Fixed at tt_025C_1v80 for clkinvkapwr_8 and clkbufkapwr_2. In the
+       sign-off run of 2026-12-19 (signoff 1.6c) the reference check gave a
+       kit median error of 4.02% for the two cells, and the arcs check passed
+       all 18 items. The other three cells at tt and the two other corners
+       are not built yet:
+       ``basalt:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_1v80/present``,
+       ``basalt:liberty:sky130_fd_sc_hd__lpflow_inputiso0n_1/tt_025C_1v80/present``,
+       ``basalt:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present``,
+       ``basalt:liberty:ss_100C_1v60/present``,
+       ``basalt:liberty:ff_n40C_1v95/present``.
+   * - 1.7
+     - Decks that load the models through ``.lib sky130.lib.spice tt`` took
+       6.5 s a process. With about 60 decks a corner and 150 stage decks, CI
+       would take 40 to 80 minutes on 2 cores against its 60-minute limit.
+       The planned 24 bisection steps resolved 0.24 fs, far finer than
+       needed.
+     - serious before the fix
+     - Decks include the corner's model files directly. The setup and hold
+       bisection uses 14 steps (0.25 ps). Unseen points run inside the grid
+       decks. If a measured run comes within half of the 60 minutes, CI
+       characterises a fixed sample of cells and corners.
+     - CI wall time printed by the CI script, with one deck of each kind
+       timed.
+     - Fixed for deck loading. In the characterisation at tt, decks that
+       include the model files of libs.tech/combined one by one take 0.4 s
+       to 0.9 s a process, against about 6.5 s through ``.lib ... tt``. They
+       run in a thread pool with one ngspice process a worker and a cache
+       keyed by deck hash. The bisection waits for the latch
+       (``basalt:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present``)
+       and the stage decks for ``reference:stages``. The wall time of a whole
+       CI run is not measured yet.
+   * - 1.8
+     - Leakage was to be taken at a gmin that nothing tied to the one
+       sign-off uses. isobufsrc_4 leaks 33.7 pW at 1e-12 and 4.5 pW at 1e-15,
+       a factor of 7.4.
+     - moderate
+     - One gmin is set in ``[spice] options`` of the sign-off configuration,
+       and the deck renderer reads it from there.
+     - Leakage check against a second simulation at one state.
+     - Fixed. ``gmin=1e-12`` is set once in ``[spice] options``, the deck
+       renderer puts it into each characterisation deck, and the sign-off
+       run of 2026-12-19 read the same configuration. The leakage check
+       itself waits for ``liberty:power_leakage``.
+   * - 1.9
+     - With SLEEP_B low, an operating point settles the latch in one state
+       whatever Q is wanted, so one leakage value of each pair of Q states is
+       off by about 3.2 times.
+     - moderate
+     - ``.nodeset`` on the storage node sets the stored Q for the six
+       (D, SLEEP_B, Q) states.
+     - Leakage test that the two Q states of a pair differ as the kit's do.
+     - Not built yet: ``liberty:power_leakage``,
+       ``basalt:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present``.
+   * - 1.10
+     - A ``set_timing_derate -late 1.10`` applied by the calculator and
+       written into the SDF is applied again by OpenSTA, which gives 1.21
+       times the delay. If the SDF is written underated instead and compared
+       as it stands, Icarus comes out 10% short of the calculator.
+     - moderate
+     - Delays are written underated. OpenSTA reads them together with the
+       SDC's derate, and Icarus is compared with the underated sums.
+     - SDF test with a derate in the SDC.
+     - Not built yet: ``sdf:opensta``, ``sdf:icarus``, ``reader:sdc``.
+   * - 2.1
+     - The stage and path gates choose their members with the code under
+       test. Class membership uses R·C2 from the calculator's moments, and
+       R·C2 = −y3/y2. If a later change to the moment passes doubles y3,
+       each stage with a shielding figure between half the limit and the
+       limit doubles its figure and drops from the gated set into the list.
+       These are the resistive stages, whose two-pole delays come from the
+       same passes and may be wrong as well. The 2 ps and 10% gates then
+       judge what remains, even an empty set, and CI passes. The worked tree
+       checks only Elmore and does not catch the change.
+     - serious
+     - When the part is built, the gated stages and paths are
+       committed by name, and CI fails when one of them leaves the supported
+       class or is not compared. The shielding limit is checked on nets that
+       were not used to set it.
+     - CI check of the committed gated stages and paths, and a check of the
+       limit on held-out nets.
+     - Not built yet: ``reference:gated_set``, ``reference:stages``,
+       ``reference:paths``, ``wire:reduced_pi``.
+   * - 2.2
+     - At an isobufsrc_4, A arrives at 100 ps and SLEEP at 500 ps, and both
+       can set the same edge of X. X stores one arrival with SLEEP as its
+       predecessor. A request for the path through A follows the stored
+       edges back from the endpoint to SLEEP, does not reach A and finds no
+       path. This is the case the plan offers ``-through`` for, where another
+       path is worse at the same endpoint. The slew_merge case does not show
+       the fault, because its side input has no arrival and A always wins.
+     - serious
+     - When the part is built, ``-from`` and ``-through`` run a second
+       arrival pass, restricted to paths through the named pins and
+       using the merged slews already stored. A case is added in which the
+       side input arrives later.
+     - The added case, with the path through A reported and compared with
+       OpenSTA.
+     - Not built yet: ``timing:through_lost_merge``, ``case:slew_merge``.
+   * - 2.3
+     - Nothing bounds the wire slew that the calculator reports. If the wire
+       model returned the full ramp length instead of the 20% to 80% time, a
+       60 ps slew would be reported as 100 ps. The stage gate compares only
+       wire delay, and the next stage's deck takes its input slew from the
+       calculator, so it follows the error. On the last net of a path the
+       slew does not enter the arrival, so the 10% path gate cannot see it,
+       yet it selects the setup and hold values at a latch's D. The 0.5 ps
+       comparison with OpenSTA has no wires. The specification asks that each
+       kind of reported figure be checked tightly enough to catch a factor
+       of 2.
+     - serious
+     - When the part is built, the 20% to 80% wire slew is measured at
+       each load in the stage decks and gated for the supported class at 5%
+       or 2 ps, whichever is larger.
+     - Stage comparison of wire slew at each load against ngspice.
+     - Not built yet: ``reference:wire_slew``, ``reference:stages``,
+       ``wire:two_pole``.
+
+Later work that changes the architecture is reviewed in the same way, by one
+fresh reviewer who sees only the specification and the changed plan. Each fault
+shown with a failing case is added to this table with its severity, fix and
+covering test, and the plan is fixed before the work goes on.

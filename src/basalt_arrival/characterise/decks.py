@@ -1,0 +1,147 @@
+import math
+from dataclasses import dataclass
+
+from ..config import Corner
+from ..spice.deck import render, spice_number
+from ..spice.models import corner_model_lines
+from ..spice.runner import Deck
+from .cells import GROUND_PINS, CellSpec, Arc, extracted_netlist, subcircuit_ports
+
+T0 = 10e-12
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+POINTS_PER_DECK = 24
+
+
+@dataclass(frozen=True)
+class Point:
+    """One simulated input slew and load; `tag` names its measurements."""
+    slew: float
+    load: float
+    tag: str
+
+
+@dataclass
+class DeckContext:
+    cell: CellSpec
+    corner: Corner
+    options: str
+    derate: float = 1.0
+
+    def __post_init__(self):
+        self.netlist = extracted_netlist(self.cell.name)
+        self.ports = subcircuit_ports(self.netlist, self.cell.name)
+        self.models = "\n".join(corner_model_lines(self.corner.process))
+
+    def supplies(self, side: dict[str, int], suffix: str = "") -> str:
+        lines = []
+        for port in self.ports:
+            if port in GROUND_PINS:
+                lines.append(f"v{port.lower()}{suffix} {port} 0 {spice_number(GROUND_PINS[port])}")
+            elif port.upper() in ("VPWR", "VPB", "KAPWR", "VPWRIN", "LOWLVPWR"):
+                lines.append(f"v{port.lower()}{suffix} {port} 0 {spice_number(self.corner.vdd)}")
+        for pin, level in sorted(side.items()):
+            lines.append(f"vside_{pin.lower()}{suffix} {pin}{suffix} 0 {spice_number(self.corner.vdd * level)}")
+        return "\n".join(lines)
+
+    def instance_ports(self, rename: dict[str, str]) -> str:
+        return " ".join(rename.get(port, port) for port in self.ports)
+
+
+def ramp_of(slew: float, derate: float = 1.0) -> float:
+    """Full rail-to-rail ramp time for a slew measured between the slew thresholds."""
+    return slew * derate / (SLEW_HIGH - SLEW_LOW)
+
+
+def time_step(slew: float, expected_output_slew: float) -> tuple[float, float]:
+    """Maximum step and stop time of one transient.
+
+    The step is held to a twenty-fifth of the output edge, because the measured
+    crossings are interpolated linearly between time points. The input ramp is
+    straight, so its corners are breakpoints and its own crossing is exact.
+    """
+    ramp = ramp_of(slew)
+    edge = max(expected_output_slew, 0.02 * ramp)
+    step = min(max(edge / 25.0, 0.2e-12), 20e-12)
+    stop = T0 + ramp + 8.0 * expected_output_slew + 100e-12
+    return step, stop
+
+
+def arc_decks(context: DeckContext, arc: Arc, in_edge: str, points: list[Point],
+              expected_output_slew, label: str) -> list[Deck]:
+    cell, corner = context.cell, context.corner
+    vdd = corner.vdd
+    out_edge = arc.output_edge(in_edge)
+    side = dict(arc.side)
+    decks = []
+    for first in range(0, len(points), POINTS_PER_DECK):
+        chunk = points[first:first + POINTS_PER_DECK]
+        blocks, expects = [], []
+        for point in chunk:
+            step, stop = time_step(point.slew, expected_output_slew(point.load))
+            blocks.append(render(
+                "arc_point.sp", ramp=spice_number(ramp_of(point.slew, context.derate)),
+                load=spice_number(point.load), step=spice_number(step), stop=spice_number(stop),
+                related=arc.related, output=arc.output, in_edge=in_edge, out_edge=out_edge,
+                in_mid=spice_number(0.5 * vdd), out_mid=spice_number(0.5 * vdd),
+                out_low=spice_number((SLEW_LOW if out_edge == "rise" else SLEW_HIGH) * vdd),
+                out_high=spice_number((SLEW_HIGH if out_edge == "rise" else SLEW_LOW) * vdd),
+                derate=spice_number(context.derate), tag=point.tag))
+            expects += [f"{point.tag}_delay", f"{point.tag}_slew"]
+        text = render(
+            "arc.sp", cell=cell.name, related=arc.related, output=arc.output, in_edge=in_edge,
+            out_edge=out_edge, corner=corner.name, models=context.models, netlist=context.netlist,
+            options=context.options, temp=spice_number(corner.temp), supplies=context.supplies(side),
+            v_start=spice_number(0.0 if in_edge == "rise" else vdd),
+            v_end=spice_number(vdd if in_edge == "rise" else 0.0), t0=spice_number(T0),
+            ports=context.instance_ports({}), points="\n".join(blocks))
+        name = f"{label}_{first // POINTS_PER_DECK}"
+        decks.append(Deck(name, text, tuple(expects)))
+    return decks
+
+
+def capacitance_deck(context: DeckContext, pin: str, side: dict[str, int], slew: float, load: float,
+                     expected_output_slew: float) -> Deck:
+    output = context.cell.output
+    ramp = ramp_of(slew, context.derate)
+    stop = T0 + ramp + 10.0 * expected_output_slew + 200e-12
+    step = time_step(slew, expected_output_slew)[0]
+    rename = {edge: {pin: f"{pin}_{edge}", output: f"{output}_{edge}",
+                     **{name: f"{name}_{edge}" for name in side}} for edge in ("rise", "fall")}
+    text = render(
+        "capacitance.sp", cell=context.cell.name, pin=pin, corner=context.corner.name,
+        models=context.models, netlist=context.netlist, options=context.options,
+        temp=spice_number(context.corner.temp), ramp=spice_number(ramp), supplies=_side_supplies(context, side),
+        t0=spice_number(T0 * 10), rail=spice_number(context.corner.vdd), output=output,
+        ports_rise=context.instance_ports(rename["rise"]), ports_fall=context.instance_ports(rename["fall"]),
+        load=spice_number(load), step=spice_number(step), stop=spice_number(stop + 9 * T0),
+        t_end=spice_number(stop + 9 * T0))
+    return Deck(f"{context.cell.name}_{pin}_cap", text, ("rise_cap", "fall_cap"))
+
+
+def capacitance_rc_deck(context: DeckContext, pin: str, side: dict[str, int], resistance: float,
+                        load: float, expected_output_slew: float, settled_share: float = 0.99) -> Deck:
+    """Charge through a resistor up to `settled_share` of the swing, scaled as for a plain capacitor."""
+    output = context.cell.output
+    vdd = context.corner.vdd
+    rename = {edge: {pin: f"{pin}_{edge}", output: f"{output}_{edge}",
+                     **{name: f"{name}_{edge}" for name in side}} for edge in ("rise", "fall")}
+    expected_tau = resistance * 50e-15
+    stop = 10 * T0 + 12 * expected_tau + 10 * expected_output_slew
+    text = render(
+        "capacitance_rc.sp", cell=context.cell.name, pin=pin, corner=context.corner.name,
+        models=context.models, netlist=context.netlist, options=context.options,
+        temp=spice_number(context.corner.temp), supplies=_side_supplies(context, side),
+        t0=spice_number(10 * T0), rail=spice_number(vdd),
+        settled_high=spice_number(settled_share * vdd), settled_low=spice_number((1 - settled_share) * vdd),
+        settled_share=spice_number(settled_share), resistance=spice_number(resistance), output=output,
+        ports_rise=context.instance_ports(rename["rise"]), ports_fall=context.instance_ports(rename["fall"]),
+        load=spice_number(load), step=spice_number(0.5e-12), stop=spice_number(stop))
+    return Deck(f"{context.cell.name}_{pin}_cap_rc", text, ("rise_cap", "fall_cap"))
+
+
+def _side_supplies(context: DeckContext, side: dict[str, int]) -> str:
+    lines = [context.supplies({})]
+    for edge in ("rise", "fall"):
+        for pin, level in sorted(side.items()):
+            lines.append(f"vside_{pin.lower()}_{edge} {pin}_{edge} 0 {spice_number(context.corner.vdd * level)}")
+    return "\n".join(lines)

@@ -1,0 +1,313 @@
+from concurrent.futures import Executor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from ..config import Corner, Settings
+from ..errors import BasaltError
+from ..liberty.table import Table
+from ..spice.runner import run_all
+from . import grid
+from .cells import Arc, CellSpec
+from .decks import DeckContext, Point, arc_decks, capacitance_deck, capacitance_rc_deck
+
+MAX_TRANSITION = 1.5e-9
+MAXCAP_LOADS = [1e-15, 4e-15, 16e-15, 64e-15, 256e-15, 1024e-15, 4096e-15]
+MAXCAP_STEPS = 4
+MAXCAP_TOLERANCE = 0.002
+CAP_SLEW = 50e-12
+CAP_LOAD = 5e-15
+VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+
+
+@dataclass
+class ArcTables:
+    arc: Arc
+    in_edge: str
+    slews: list[float]
+    loads: list[float]
+    delay: np.ndarray
+    transition: np.ndarray
+    rounds: int = 0
+    unseen: list[dict] = field(default_factory=list)
+
+    @property
+    def out_edge(self) -> str:
+        return self.arc.output_edge(self.in_edge)
+
+
+@dataclass
+class CellResult:
+    spec: CellSpec
+    corner: Corner
+    max_capacitance: float
+    max_capacitance_slews: dict[str, float]
+    capacitance: dict[str, dict[str, float]]
+    capacitance_rc: dict[str, dict[str, float]]
+    tables: list[ArcTables]
+
+
+class SlewModel:
+    """Output slew at the fastest input against load, for step and stop times."""
+
+    def __init__(self, loads: list[float], slews: list[float]):
+        order = np.argsort(loads)
+        self.loads = np.array(loads)[order]
+        self.slews = np.array(slews)[order]
+
+    def __call__(self, load: float) -> float:
+        loads, slews = self.loads, self.slews
+        if load <= loads[0]:
+            return float(slews[0])
+        if load >= loads[-1]:
+            slope = (slews[-1] - slews[-2]) / (loads[-1] - loads[-2])
+            return float(slews[-1] + slope * (load - loads[-1]))
+        return float(np.interp(load, loads, slews))
+
+
+# output slew guess before any run: 5 ps/fF is slower than the weakest cell here
+def _guess(load: float) -> float:
+    return 20e-12 + 5e-12 * load / 1e-15
+
+
+def _edge_points(slew: float, loads: list[float], prefix: str) -> list[Point]:
+    return [Point(slew, load, f"{prefix}{index}") for index, load in enumerate(loads)]
+
+
+def find_max_capacitance(contexts: list[DeckContext], executor: Executor | None) -> dict[str, tuple]:
+    """Load at which the slower output edge reaches max_transition at the fastest input."""
+    coarse = {}
+    decks = []
+    for context in contexts:
+        arc = context.cell.arcs[0]
+        for edge in ("rise", "fall"):
+            decks += arc_decks(context, arc, edge, _edge_points(grid.SLEW_MIN, MAXCAP_LOADS, "c"),
+                               _guess, f"{context.cell.name}_maxcap_{edge}")
+    results = run_all(decks, executor, "max capacitance, coarse")
+    for index, context in enumerate(contexts):
+        rise, fall = results[2 * index], results[2 * index + 1]
+        worst = [max(rise[f"c{i}_slew"], fall[f"c{i}_slew"]) for i in range(len(MAXCAP_LOADS))]
+        coarse[context.cell.name] = (list(MAXCAP_LOADS), worst)
+
+    tried = {}
+    for context in contexts:
+        loads, worst = coarse[context.cell.name]
+        if worst[0] >= MAX_TRANSITION or worst[-1] < MAX_TRANSITION:
+            raise BasaltError(f"{context.cell.name}: max_transition not bracketed by loads "
+                              f"{MAXCAP_LOADS[0]:.3g} to {MAXCAP_LOADS[-1]:.3g} F")
+        tried[context.cell.name] = [(load, value, None) for load, value in zip(loads, worst)]
+
+    def converged(name):
+        return any(edges is not None and abs(value - MAX_TRANSITION) <= MAXCAP_TOLERANCE * MAX_TRANSITION
+                   for _, value, edges in tried[name])
+
+    for step in range(MAXCAP_STEPS):
+        pending = [context for context in contexts if not converged(context.cell.name)]
+        if not pending:
+            break
+        decks, trials = [], {}
+        for context in pending:
+            points = tried[context.cell.name]
+            below = max((p for p in points if p[1] < MAX_TRANSITION), key=lambda p: p[0])
+            above = min((p for p in points if p[1] >= MAX_TRANSITION), key=lambda p: p[0])
+            trial = below[0] + (MAX_TRANSITION - below[1]) * (above[0] - below[0]) / (above[1] - below[1])
+            trials[context.cell.name] = trial
+            model = SlewModel(*coarse[context.cell.name])
+            for edge in ("rise", "fall"):
+                decks += arc_decks(context, context.cell.arcs[0], edge, [Point(grid.SLEW_MIN, trial, "m")],
+                                   model, f"{context.cell.name}_maxcap_{edge}_s{step}")
+        results = run_all(decks, executor, f"max capacitance, step {step + 1}")
+        for index, context in enumerate(pending):
+            edges = {"rise": results[2 * index]["m_slew"], "fall": results[2 * index + 1]["m_slew"]}
+            tried[context.cell.name].append((trials[context.cell.name], max(edges.values()), edges))
+
+    found = {}
+    for context in contexts:
+        name = context.cell.name
+        if not converged(name):
+            raise BasaltError(f"{name}: max_capacitance search not within {MAXCAP_TOLERANCE:.1%} of "
+                              f"max_transition after {MAXCAP_STEPS} steps")
+        load, _, edges = min((p for p in tried[name] if p[2] is not None),
+                             key=lambda p: abs(p[1] - MAX_TRANSITION))
+        found[name] = (load, edges, SlewModel(*coarse[name]))
+    return found
+
+
+@dataclass
+class Sweep:
+    """One cell, arc and input edge: its grid and every point simulated so far."""
+    context: DeckContext
+    arc: Arc
+    in_edge: str
+    model: SlewModel
+    slews: list[float]
+    loads: list[float]
+    values: dict[tuple[float, float], tuple[float, float]] = field(default_factory=dict)
+    open_slew: list[int] = field(default_factory=list)
+    open_load: list[int] = field(default_factory=list)
+    rounds: int = 0
+
+    @property
+    def label(self) -> str:
+        return f"{self.context.cell.name}_{self.arc.related}_{self.in_edge}"
+
+    def missing(self, points: list[tuple[float, float]]) -> list[tuple[float, float]]:
+        return [point for point in points if (grid.key(point[0]), grid.key(point[1])) not in self.values]
+
+    def decks(self, points: list[tuple[float, float]], stage: str):
+        tagged = [Point(slew, load, f"p{index}") for index, (slew, load) in enumerate(points)]
+        return arc_decks(self.context, self.arc, self.in_edge, tagged, self.model, f"{self.label}_{stage}")
+
+    def absorb(self, points, results):
+        merged = {}
+        for result in results:
+            merged.update(result)
+        for index, (slew, load) in enumerate(points):
+            self.values[(grid.key(slew), grid.key(load))] = (merged[f"p{index}_delay"], merged[f"p{index}_slew"])
+
+    def value(self, slew, load):
+        return self.values[(grid.key(slew), grid.key(load))]
+
+    def tables(self) -> tuple[np.ndarray, np.ndarray]:
+        delay = np.array([[self.value(s, l)[0] for l in self.loads] for s in self.slews])
+        transition = np.array([[self.value(s, l)[1] for l in self.loads] for s in self.slews])
+        return delay, transition
+
+    def candidates(self) -> list[tuple[float, float]]:
+        """Midpoints of the open intervals on every line of the other axis, and their crossings."""
+        slew_mids = list(grid.midpoints(self.slews, self.open_slew).values())
+        load_mids = list(grid.midpoints(self.loads, self.open_load).values())
+        points = [(slew, load) for slew in slew_mids for load in self.loads + load_mids]
+        points += [(slew, load) for load in load_mids for slew in self.slews]
+        unique = {(grid.key(slew), grid.key(load)): (slew, load) for slew, load in points}
+        return list(unique.values())
+
+    def refine(self) -> bool:
+        """Split every open interval whose midpoint misses half the bound; True if any split.
+
+        An interval is judged only on the lines of the other axis, where that
+        axis interpolates exactly, so that curvature along one axis never splits
+        the other. The crossings of two open midpoints are simulated all the
+        same, because they become grid points when both intervals split.
+        """
+        tables = [Table(VARIABLES, (np.array(self.slews), np.array(self.loads)), values)
+                  for values in self.tables()]
+
+        def misses(slew, load):
+            for table, value in zip(tables, self.value(slew, load)):
+                estimate = table.at(input_net_transition=slew, total_output_net_capacitance=load)
+                if abs(estimate - value) > grid.allowed_error(value, 0.5):
+                    return True
+            return False
+
+        slew_mids = grid.midpoints(self.slews, self.open_slew)
+        load_mids = grid.midpoints(self.loads, self.open_load)
+        split_slew = sorted(i for i, slew in slew_mids.items() if any(misses(slew, l) for l in self.loads))
+        split_load = sorted(j for j, load in load_mids.items() if any(misses(s, load) for s in self.slews))
+        self.slews, self.open_slew = _split(self.slews, split_slew)
+        self.loads, self.open_load = _split(self.loads, split_load)
+        self.rounds += 1
+        return bool(split_slew or split_load)
+
+
+def _split(lines: list[float], intervals: list[int]) -> tuple[list[float], list[int]]:
+    """Lines with the named intervals halved, and the indices of the new halves."""
+    new_lines, opened = [], []
+    for index, value in enumerate(lines):
+        new_lines.append(value)
+        if index in intervals:
+            opened += [len(new_lines) - 1, len(new_lines)]
+            new_lines.append(0.5 * (value + lines[index + 1]))
+    return new_lines, opened
+
+
+def characterise(settings: Settings, corner: Corner, specs: list[CellSpec], executor: Executor | None,
+                 unseen: dict[str, dict[str, list[tuple[float, float]]]]) -> list[CellResult]:
+    """Characterise cells at one corner: max capacitance, pin capacitance, refined grids, unseen points."""
+    contexts = [DeckContext(spec, corner, settings.spice_options) for spec in specs]
+    maxcap = find_max_capacitance(contexts, executor)
+
+    sweeps: list[Sweep] = []
+    for context in contexts:
+        value, _, model = maxcap[context.cell.name]
+        for arc in context.cell.arcs:
+            for edge in ("rise", "fall"):
+                sweeps.append(Sweep(context, arc, edge, model,
+                                    grid.log_grid(grid.SLEW_MIN, grid.SLEW_MAX),
+                                    grid.log_grid(grid.LOAD_MIN, value),
+                                    open_slew=list(range(grid.START_POINTS - 1)),
+                                    open_load=list(range(grid.START_POINTS - 1))))
+
+    # start grid, unseen points, capacitance
+    batches = []
+    for sweep in sweeps:
+        points = [(s, l) for s in sweep.slews for l in sweep.loads]
+        extra = unseen.get(sweep.context.cell.name, {}).get(f"{sweep.arc.related}/{sweep.in_edge}", [])
+        points += [tuple(point) for point in extra]
+        batches.append((sweep, points, sweep.decks(points, "r0")))
+    cap_decks = []
+    for context in contexts:
+        model = maxcap[context.cell.name][2]
+        for pin in context.cell.inputs:
+            side = dict(next((arc.side for arc in context.cell.arcs if arc.related == pin), ()))
+            cap_decks.append(capacitance_deck(context, pin, side, CAP_SLEW, CAP_LOAD, model(CAP_LOAD)))
+    cap_results = _run_batches(batches, executor, "start grid", cap_decks)
+
+    # refinement rounds
+    for round_number in range(1, grid.ROUNDS + 1):
+        batches = []
+        for sweep in sweeps:
+            if not sweep.open_slew and not sweep.open_load:
+                continue
+            points = sweep.missing(sweep.candidates())
+            batches.append((sweep, points, sweep.decks(points, f"r{round_number}") if points else []))
+        if not batches:
+            break
+        _run_batches(batches, executor, f"refinement round {round_number}")
+        for sweep, _, _ in batches:
+            sweep.refine()
+
+    # second definition of pin capacitance
+    rc_decks, rc_keys = [], []
+    for index, context in enumerate(contexts):
+        model = maxcap[context.cell.name][2]
+        for pin in context.cell.inputs:
+            side = dict(next((arc.side for arc in context.cell.arcs if arc.related == pin), ()))
+            measured = cap_results[len(rc_keys)]
+            resistance = 40e-12 / max(measured["rise_cap"], 1e-16)
+            rc_decks.append(capacitance_rc_deck(context, pin, side, resistance, CAP_LOAD, model(CAP_LOAD)))
+            rc_keys.append((context.cell.name, pin))
+    rc_results = run_all(rc_decks, executor, "capacitance, second definition")
+
+    results = []
+    cursor = 0
+    for context in contexts:
+        name = context.cell.name
+        value, slews, _ = maxcap[name]
+        capacitance, capacitance_rc = {}, {}
+        for pin in context.cell.inputs:
+            capacitance[pin] = cap_results[cursor]
+            capacitance_rc[pin] = rc_results[cursor]
+            cursor += 1
+        tables = []
+        for sweep in sweeps:
+            if sweep.context is not context:
+                continue
+            delay, transition = sweep.tables()
+            extra = unseen.get(name, {}).get(f"{sweep.arc.related}/{sweep.in_edge}", [])
+            checked = [{"slew": s, "load": l, "delay": sweep.value(s, l)[0], "transition": sweep.value(s, l)[1]}
+                       for s, l in extra]
+            tables.append(ArcTables(sweep.arc, sweep.in_edge, sweep.slews, sweep.loads, delay, transition,
+                                    sweep.rounds, checked))
+        results.append(CellResult(context.cell, context.corner, value, slews, capacitance, capacitance_rc, tables))
+    return results
+
+
+def _run_batches(batches, executor, label, extra_decks=()):
+    decks = [deck for _, _, sweep_decks in batches for deck in sweep_decks] + list(extra_decks)
+    results = run_all(decks, executor, label)
+    cursor = 0
+    for sweep, points, sweep_decks in batches:
+        sweep.absorb(points, results[cursor:cursor + len(sweep_decks)])
+        cursor += len(sweep_decks)
+    return results[cursor:]

@@ -1,0 +1,18 @@
+class BasaltError(Exception):
+    """Any error that stops a run with a message for the user."""
+
+
+class KitError(BasaltError):
+    pass
+
+
+class ConfigError(BasaltError):
+    pass
+
+
+class SpiceError(BasaltError):
+    pass
+
+
+class CacheError(BasaltError):
+    pass

@@ -1,0 +1,28 @@
+from basalt_arrival.liberty.reader import (
+    Cell,
+    Library,
+    OperatingConditions,
+    PgPin,
+    Pin,
+    TableTemplate,
+    Thresholds,
+    Timing,
+    Units,
+    read_liberty,
+)
+from basalt_arrival.liberty.table import LibertyError, Table
+
+__all__ = [
+    "Cell",
+    "LibertyError",
+    "Library",
+    "OperatingConditions",
+    "PgPin",
+    "Pin",
+    "Table",
+    "TableTemplate",
+    "Thresholds",
+    "Timing",
+    "Units",
+    "read_liberty",
+]
