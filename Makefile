@@ -15,7 +15,6 @@ install: $(BIN)/basalt-arrival
 
 $(BIN)/basalt-arrival: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 

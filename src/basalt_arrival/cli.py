@@ -102,6 +102,17 @@ def _pending_check(arguments) -> int:
     return 1 if blocked else 0
 
 
+def _report(arguments) -> int:
+    from .characterise.report import write_report
+    from .liberty.writer import write_atomic
+
+    text = write_report(arguments.corner, arguments.library, arguments.points, arguments.work,
+                        arguments.signoff_report)
+    write_atomic(arguments.output, text)
+    print(f"wrote {arguments.output}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="basalt-arrival")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -114,7 +125,7 @@ def main(argv=None) -> int:
     run.add_argument("--work", type=Path, default=ROOT / "build" / "characterise")
     run.add_argument("--unseen", type=Path, default=ROOT / "tests" / "cases" / "unseen")
     run.add_argument("--no-unseen", action="store_true", help="skip the unseen points (first build only)")
-    run.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    run.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     run.set_defaults(handler=_characterise)
 
     points = commands.add_parser("unseen-points", help="draw the unseen points from a library's grids")
@@ -137,6 +148,15 @@ def main(argv=None) -> int:
     pending = commands.add_parser("pending-check", help="print the pending list; fail on an accuracy row")
     pending.add_argument("pending", type=Path, nargs="?", default=ROOT / "signoff" / "pending")
     pending.set_defaults(handler=_pending_check)
+
+    report = commands.add_parser("report", help="write the characterisation report of the last build")
+    report.add_argument("--corner", default="tt_025C_1v80")
+    report.add_argument("--library", type=Path, default=ROOT / "build" / "lib" / "basalt_lpflow__tt_025C_1v80.lib")
+    report.add_argument("--points", type=Path, default=ROOT / "tests" / "cases" / "unseen" / "tt_025C_1v80.json")
+    report.add_argument("--work", type=Path, default=ROOT / "build" / "characterise")
+    report.add_argument("--signoff-report", type=Path, default=ROOT / "build" / "signoff" / "basalt" / "report.json")
+    report.add_argument("--output", type=Path, default=ROOT / "doc" / "reports" / "characterisation_tt.md")
+    report.set_defaults(handler=_report)
 
     arguments = parser.parse_args(argv)
     try:

@@ -98,7 +98,7 @@ def run_all(decks: list[Deck], executor: Executor | None = None, progress: str |
         raise SpiceError(f"{len(decks)} decks in one batch, over the limit of {DECK_LIMIT}")
     own = executor is None
     if own:
-        executor = ThreadPoolExecutor(max_workers=os.cpu_count() or 1)
+        executor = ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0)))
     try:
         futures = [executor.submit(simulate, deck) for deck in decks]
         if progress:

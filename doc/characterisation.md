@@ -1,0 +1,37 @@
+# Characterisation
+
+Our Liberty is built from ngspice runs on the netlists that `signoff extract signoff/basalt.toml` writes to `build/extracted/`. Those are the kit's layouts extracted by Magic with capacitance only, which is also what sign-off simulates, so the tables and the sign-off runs see the same circuit. The device models are the kit's `libs.tech/combined` set. A deck carries the lines of the corner's `.lib` section from `sky130.lib.spice` directly, with every include made absolute, because going through `.lib sky130.lib.spice tt` costs seconds a process. Loading the models this way takes 0.5 s to 0.9 s a deck here.
+
+## Decks
+
+Decks are rendered from the templates in `decks/` with Python's `string.Template`.
+
+| template | what it measures |
+|---|---|
+| `arc.sp` with `arc_point.sp` | one cell, arc and input edge; every point is an `alterparam`, `reset`, `tran`, `meas` block, so the models load once a deck |
+| `capacitance.sp` | charge drawn from a ramp source over the swing, both edges in one run |
+| `capacitance_rc.sp` | the second definition of pin capacitance: charge through a resistor from a step |
+
+A deck holds at most 24 points, so that the grid of one arc spreads over the workers. The input is a straight ramp from rail to rail over `slew / 0.6`. Delay runs from the input's 50% crossing to the output's, and slew is the time between 20% and 80% of the rail, divided by `slew_derate_from_library` (1.0). Supplies, thresholds and levels are those of the pin's `related_power_pin`, which is KAPWR for the two cells built so far. KAPWR has its own source. VPWR is held at the rail as well, although the cells have no transistor on it.
+
+The transient step is held to a twenty-fifth of the expected output edge, because `meas` interpolates crossings linearly between time points. The expected edge is the output slew at the fastest input, taken from the coarse load sweep that finds `max_capacitance`, or 2% of the input ramp if that is longer. At four times finer steps the delays and slews of both cells moved by 0.32% at most, at the grid's corners and at one middle point (`scripts/step_convergence.py`, run of 2026-12-19).
+
+## Grid
+
+Each arc and input edge has its own grid. Input slews start log-spaced from 5 ps to 1.5 ns, and loads from 0.5 fF to `max_capacitance`, eight points each. Then for up to three rounds every open interval's midpoint is simulated on every line of the other axis, together with the crossings of two open midpoints. An interval is split where bilinear interpolation misses the midpoint by more than half the bound (2.5% or 1 ps, whichever is larger), in the delay or in the slew table. An interval is judged only on the lines of the other axis, where that axis interpolates exactly, so that curvature along loads never splits slews. The crossings are simulated all the same, because they become grid points when both intervals split.
+
+`max_capacitance` is the load at which the slower output edge reaches 1.5 ns at the fastest input. A coarse sweep from 1 fF to 4 pF brackets it and up to four secant steps close in to within 0.2%. The search fails with a message if it does not converge.
+
+## Pin capacitance
+
+Pin capacitance is the charge drawn from the input source over the swing, from the start of a 50 ps ramp until the output has settled, divided by the rail. Over a full settle the charge of the rising edge equals that of the falling edge, so `rise_capacitance` and `fall_capacitance` agree to a few hundredths of a percent. This is the definition that sign-off's arcs check uses too. A window that ends with the input ramp gives values 10% to 20% lower for these cells, because Miller charge keeps flowing while the output finishes.
+
+The second definition drives the pin through a resistor from a step and integrates the voltage across the resistor until the pin reaches 99% of the swing, divided by the resistance and by 0.99 of the swing. It shares no stimulus and no probe with the first. The two must agree within 10% for each edge. That catches a factor of 2 or a lost edge. A swap of rise and fall cannot be seen in the two cells built so far, because their edges are equal under this definition, so a swap cannot change a delay either.
+
+## Jobs and cache
+
+Decks run on a `concurrent.futures` thread pool with one worker a core. Each worker has its own run folder under `build/run/` and starts ngspice with `OMP_NUM_THREADS=1`, and every deck sets `num_threads=1`. Results are cached in `build/cache/` (or `$BASALT_CACHE`) under the SHA-256 of the rendered deck, of every file it includes (followed through nested includes) and of the ngspice version line. An entry is written to a temporary name and renamed. A run that exits non-zero, prints an ngspice error, or leaves a measurement missing raises an error that names the deck, and nothing is cached for it. A garbled cache entry is an error too, never a rerun in disguise.
+
+## Unseen points
+
+`tests/cases/unseen/tt_025C_1v80.json` holds 20 points a table, drawn log-uniformly inside each grid with seed 20261219 and kept clear of every grid line by 1% of the interval. `make unseen-points` writes it from the committed library, and it is redrawn only when a grid changes. The points run in the grid decks of the first round. The gate (`basalt-arrival unseen-gate`) prints the worst error of each delay and slew table and fails when one is over 5% or 2 ps, whichever is larger. It also fails when a point is missing, was not simulated, or lies on or outside the grid.
