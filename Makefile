@@ -28,6 +28,7 @@ gates:
 	$(BIN)/basalt-arrival unseen-gate --library build/lib/basalt_lpflow__$(CORNER).lib \
 	    --points tests/cases/unseen/$(CORNER).json --results build/characterise/$(CORNER)/unseen.json
 	$(BIN)/basalt-arrival capacitance-check --summary build/characterise/$(CORNER)/summary.json
+	$(BIN)/basalt-arrival max-capacitance-check --library build/lib/basalt_lpflow__$(CORNER).lib
 
 signoff:
 	signoff run signoff/basalt.toml

@@ -109,11 +109,10 @@ alone, and only faults shown with a failing case were kept.
        is not set (the plan, section Characterisation).
      - Per-corner kit comparison by the sign-off ``reference`` check, named
        in the report.
-     - Fixed at tt_025C_1v80 for clkinvkapwr_8 and clkbufkapwr_2. In the
-       sign-off run of 2026-12-19 (signoff 1.6c) the reference check gave a
-       kit median error of 4.02% for the two cells, and the arcs check passed
-       all 18 items. The other three cells at tt and the two other corners
-       are not built yet:
+     - Fixed at tt_025C_1v80 for clkinvkapwr_8 and clkbufkapwr_2. The
+       sign-off reference check passes there, and the characterisation
+       report at tt gives its kit median with the run that made it. The
+       other three cells at tt and the two other corners are not built yet:
        ``basalt:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_1v80/present``,
        ``basalt:liberty:sky130_fd_sc_hd__lpflow_inputiso0n_1/tt_025C_1v80/present``,
        ``basalt:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present``,
@@ -132,14 +131,16 @@ alone, and only faults shown with a failing case were kept.
        characterises a fixed sample of cells and corners.
      - CI wall time printed by the CI script, with one deck of each kind
        timed.
-     - Fixed for deck loading. In the characterisation at tt, decks that
-       include the model files of libs.tech/combined one by one take 0.4 s
+     - Fixed for deck loading. Decks carry the model lines of the corner's
+       section of libs.tech/combined with absolute includes and load in 0.5 s
        to 0.9 s a process, against about 6.5 s through ``.lib ... tt``. They
        run in a thread pool with one ngspice process a worker and a cache
-       keyed by deck hash. The bisection waits for the latch
+       keyed by deck hash. A clean-clone CI run limited to 2 cores with
+       ``taskset`` took 2 min 25 s in all on 2026-12-19, 91 s of it
+       characterisation, and the test command prints each step's wall time.
+       The bisection waits for the latch
        (``basalt:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present``)
-       and the stage decks for ``reference:stages``. The wall time of a whole
-       CI run is not measured yet.
+       and the stage decks for ``reference:stages``.
    * - 1.8
      - Leakage was to be taken at a gmin that nothing tied to the one
        sign-off uses. isobufsrc_4 leaks 33.7 pW at 1e-12 and 4.5 pW at 1e-15,
@@ -188,7 +189,7 @@ alone, and only faults shown with a failing case were kept.
        class or is not compared. The shielding limit is checked on nets that
        were not used to set it.
      - CI check of the committed gated stages and paths, and a check of the
-       limit on held-out nets.
+       limit on nets that did not set it.
      - Not built yet: ``reference:gated_set``, ``reference:stages``,
        ``reference:paths``, ``wire:reduced_pi``.
    * - 2.2

@@ -29,6 +29,7 @@ step signoff         signoff run signoff/basalt.toml
 step unseen-gate     "$BIN/basalt-arrival" unseen-gate --library build/lib/basalt_lpflow__$CORNER.lib \
                          --points tests/cases/unseen/$CORNER.json --results build/characterise/$CORNER/unseen.json
 step capacitance     "$BIN/basalt-arrival" capacitance-check --summary build/characterise/$CORNER/summary.json
+step max-capacitance "$BIN/basalt-arrival" max-capacitance-check --library build/lib/basalt_lpflow__$CORNER.lib
 step pending         "$BIN/basalt-arrival" pending-check signoff/pending
 
 echo "=== wall time"

@@ -89,6 +89,15 @@ def _capacitance_check(arguments) -> int:
     return 0 if all(row.passed for row in rows) else 1
 
 
+def _max_capacitance_check(arguments) -> int:
+    from .characterise.checks import max_capacitance_report, max_capacitance_rows
+    from .liberty.reader import read_liberty
+
+    rows = max_capacitance_rows(read_liberty(arguments.library))
+    print(max_capacitance_report(rows))
+    return 0 if all(row.passed for row in rows) else 1
+
+
 def _pending_check(arguments) -> int:
     from .pending import accuracy_rows, read_pending
 
@@ -144,6 +153,11 @@ def main(argv=None) -> int:
     check = commands.add_parser("capacitance-check", help="pin capacitance against its second definition")
     check.add_argument("--summary", type=Path, required=True)
     check.set_defaults(handler=_capacitance_check)
+
+    limit = commands.add_parser("max-capacitance-check",
+                                help="output slew at max_capacitance and the fastest input, from the tables")
+    limit.add_argument("--library", type=Path, required=True)
+    limit.set_defaults(handler=_max_capacitance_check)
 
     pending = commands.add_parser("pending-check", help="print the pending list; fail on an accuracy row")
     pending.add_argument("pending", type=Path, nargs="?", default=ROOT / "signoff" / "pending")

@@ -1,4 +1,5 @@
 import re
+from functools import lru_cache
 from pathlib import Path
 
 from ..config import kit_path
@@ -41,21 +42,35 @@ def corner_model_lines(process: str, kit: str | None = None) -> list[str]:
     return lines
 
 
+INCLUDE = re.compile(r'^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', re.MULTILINE | re.IGNORECASE)
+
+
+def _direct_includes(text: str, folder: Path | None) -> list[Path]:
+    found = []
+    for match in INCLUDE.finditer(text):
+        path = Path(match.group(1))
+        if not path.is_absolute() and folder is not None:
+            path = folder / path
+        found.append(path.resolve())
+    return found
+
+
+@lru_cache(maxsize=None)
+def _file_includes(path: Path, stamp: tuple[int, int]) -> tuple[Path, ...]:
+    return tuple(_direct_includes(path.read_text(errors="replace"), path.parent))
+
+
 def included_files(deck_text: str, base: Path | None = None) -> list[Path]:
     """Every file a deck includes, followed through nested includes, for the cache key."""
-    seen: list[Path] = []
-    pending = [(deck_text, base)]
+    seen: set[Path] = set()
+    pending = _direct_includes(deck_text, base)
     while pending:
-        text, folder = pending.pop()
-        for match in re.finditer(r'^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', text, re.MULTILINE | re.IGNORECASE):
-            path = Path(match.group(1))
-            if not path.is_absolute() and folder is not None:
-                path = folder / path
-            path = path.resolve()
-            if path in seen:
-                continue
-            if not path.is_file():
-                raise KitError(f"included file missing: {path}")
-            seen.append(path)
-            pending.append((path.read_text(errors="replace"), path.parent))
+        path = pending.pop()
+        if path in seen:
+            continue
+        if not path.is_file():
+            raise KitError(f"included file missing: {path}")
+        seen.add(path)
+        status = path.stat()
+        pending.extend(_file_includes(path, (status.st_mtime_ns, status.st_size)))
     return sorted(seen)

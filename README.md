@@ -1,6 +1,6 @@
 # basalt-arrival
 
-basalt-arrival is a delay calculator for sky130 paths through the lpflow isolation and keep-alive cells, with its own wire models, held against ngspice and OpenSTA. It is meant for people who maintain open PDKs and want to know whether STA numbers on these cells hold.
+basalt-arrival will time sky130 paths through the lpflow isolation and keep-alive cells with its own wire models, and hold its numbers against ngspice and OpenSTA. It is meant for people who maintain open PDKs and want to know whether STA numbers on these cells hold.
 
 The transistor-level reference comes first. It characterises the cells from the netlists that `signoff extract` writes from the kit's layouts, with the kit's device models, into our own Liberty (`lib/basalt_lpflow__tt_025C_1v80.lib`). Every number in that file comes from the project's own ngspice runs. At present the library holds `sky130_fd_sc_hd__lpflow_clkinvkapwr_8` and `sky130_fd_sc_hd__lpflow_clkbufkapwr_2` at the typical corner. Everything the specification asks for that is not built yet stands in `signoff/pending`.
 
@@ -12,6 +12,8 @@ make test    # unit tests, a fresh characterisation, signoff run, the own gates,
 ```
 
 `make test` prints the wall time of each step and fails if any step fails. CI runs `.ci/run`, which checks the machine tools, installs the Python packages into `.venv` and runs `make test`.
+
+After a change that moves the tables, `make update-lib` copies the fresh build over the committed library, which sign-off's `rebuilt` check compares with every new build. When a grid changes, `make unseen-points` draws the unseen points again from the committed library. `scripts/bench_characterise.py` prints the wall time of a characterisation from an empty and from a full cache.
 
 ## Sign-off
 
