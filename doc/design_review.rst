@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time by reviewers who had
-no part in it and were given only the specification and the plan. Concrete
-cases were worked through the plan step by step, in the first review with
-OpenSTA, Icarus and ngspice on this machine and in the second by reasoning
-alone, and only faults shown with a failing case were kept.
+Two reviews of the plan came before design work. In the first, three
+reviewers who had no part in the plan and got only the specification and the
+plan worked concrete cases through it with OpenSTA, Icarus and ngspice on this
+machine, and kept only faults shown with a failing case. The cases of the
+second were found by reading the plan and the specification, and nothing in
+them was simulated.
 
 .. list-table:: Findings of the first review (1.1 to 1.10) and cases of the second (2.1 to 2.3)
    :header-rows: 1

@@ -9,7 +9,7 @@ from ..liberty.table import Table
 from ..spice.runner import run_all
 from . import grid
 from .cells import Arc, CellSpec
-from .decks import DeckContext, Point, arc_decks, capacitance_deck, capacitance_rc_deck
+from .decks import POINTS_PER_DECK, DeckContext, Point, arc_decks, capacitance_deck, capacitance_rc_deck
 
 MAX_TRANSITION = 1.5e-9
 MAXCAP_LOADS = [1e-15, 4e-15, 16e-15, 64e-15, 256e-15, 1024e-15, 4096e-15]
@@ -76,6 +76,8 @@ def _edge_points(slew: float, loads: list[float], prefix: str) -> list[Point]:
 
 def find_max_capacitance(contexts: list[DeckContext], executor: Executor | None) -> dict[str, tuple]:
     """Load at which the slower output edge reaches max_transition at the fastest input."""
+    # one deck a cell and edge, so results pair up by position
+    assert len(MAXCAP_LOADS) <= POINTS_PER_DECK
     coarse = {}
     decks = []
     for context in contexts:
