@@ -1,4 +1,3 @@
-from pathlib import Path
 from string import Template
 
 from ..config import ROOT
