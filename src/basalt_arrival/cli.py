@@ -115,10 +115,13 @@ def _report(arguments) -> int:
     from .characterise.report import write_report
     from .liberty.writer import write_atomic
 
-    text = write_report(arguments.corner, arguments.library, arguments.points, arguments.work,
-                        arguments.signoff_report)
-    write_atomic(arguments.output, text)
-    print(f"wrote {arguments.output}")
+    corner = arguments.corner
+    library = arguments.library or ROOT / "build" / "lib" / f"basalt_lpflow__{corner}.lib"
+    points = arguments.points or ROOT / "tests" / "cases" / "unseen" / f"{corner}.json"
+    output = arguments.output or ROOT / "doc" / "reports" / f"characterisation_{corner.split('_')[0]}.md"
+    text = write_report(corner, library, points, arguments.work, arguments.signoff_report)
+    write_atomic(output, text)
+    print(f"wrote {output}")
     return 0
 
 
@@ -165,11 +168,11 @@ def main(argv=None) -> int:
 
     report = commands.add_parser("report", help="write the characterisation report of the last build")
     report.add_argument("--corner", default="tt_025C_1v80")
-    report.add_argument("--library", type=Path, default=ROOT / "build" / "lib" / "basalt_lpflow__tt_025C_1v80.lib")
-    report.add_argument("--points", type=Path, default=ROOT / "tests" / "cases" / "unseen" / "tt_025C_1v80.json")
+    report.add_argument("--library", type=Path, help="default: the fresh build of the corner")
+    report.add_argument("--points", type=Path, help="default: the corner's committed unseen points")
     report.add_argument("--work", type=Path, default=ROOT / "build" / "characterise")
     report.add_argument("--signoff-report", type=Path, default=ROOT / "build" / "signoff" / "basalt" / "report.json")
-    report.add_argument("--output", type=Path, default=ROOT / "doc" / "reports" / "characterisation_tt.md")
+    report.add_argument("--output", type=Path, help="default: doc/reports/characterisation_PROCESS.md")
     report.set_defaults(handler=_report)
 
     arguments = parser.parse_args(argv)

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import BasaltError
+from .grid import MAX_TRANSITION
 
 CAPACITANCE_BOUND = 0.10
 
@@ -53,7 +54,6 @@ def capacitance_report(rows: list[CapacitanceRow]) -> str:
     return "\n".join(lines)
 
 
-MAX_TRANSITION = 1.5e-9
 MAX_CAPACITANCE_BOUND = 0.02
 
 

@@ -7,6 +7,7 @@ START_POINTS = 8
 ROUNDS = 3
 BOUND_PCT = 5.0
 BOUND_S = 2e-12
+MAX_TRANSITION = 1.5e-9
 
 
 def log_grid(low: float, high: float, count: int = START_POINTS) -> list[float]:

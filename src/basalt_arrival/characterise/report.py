@@ -19,10 +19,17 @@ def _git_commit() -> str:
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
+def _read_json(path: Path, what: str) -> dict:
+    if not path.is_file():
+        raise BasaltError(f"{what} missing: {path}")
+    try:
+        return json.loads(path.read_text())
+    except ValueError as error:
+        raise BasaltError(f"garbled {what} {path}: {error}") from None
+
+
 def _signoff(report_path: Path) -> dict:
-    if not report_path.is_file():
-        raise BasaltError(f"sign-off report missing: {report_path}")
-    report = json.loads(report_path.read_text())
+    report = _read_json(report_path, "sign-off report")
     try:
         checks = report["checks"]
         return {"version": report.get("version", "?"), "verdict": report["verdict"],
@@ -34,9 +41,7 @@ def _signoff(report_path: Path) -> dict:
 def write_report(corner: str, library: Path, points: Path, work: Path, signoff_report: Path) -> str:
     rows = judge(library, points, work / corner / "unseen.json")
     summary_path = work / corner / "summary.json"
-    if not summary_path.is_file():
-        raise BasaltError(f"characterisation summary missing: {summary_path}")
-    summary = json.loads(summary_path.read_text())
+    summary = _read_json(summary_path, "characterisation summary")
     capacitance = capacitance_rows(summary, summary_path)
     signoff = _signoff(signoff_report)
     arcs = signoff["arcs"]
@@ -67,7 +72,7 @@ def write_report(corner: str, library: Path, points: Path, work: Path, signoff_r
               "bound (ps) | verdict |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        percent = 100 * row.error / abs(row.simulated)
+        percent = 100 * row.error / abs(row.simulated) if row.simulated else float("inf")
         lines.append(f"| {row.cell} | {row.table} | {row.slew * 1e12:.1f} | {row.load * 1e15:.2f} | "
                      f"{row.library * 1e12:.2f} | {row.simulated * 1e12:.2f} | {row.error * 1e12:.2f} | "
                      f"{percent:.2f} | {row.bound * 1e12:.2f} | {'pass' if row.passed else 'FAIL'} |")

@@ -11,7 +11,7 @@ from . import grid
 from .cells import Arc, CellSpec
 from .decks import POINTS_PER_DECK, DeckContext, Point, arc_decks, capacitance_deck, capacitance_rc_deck
 
-MAX_TRANSITION = 1.5e-9
+MAX_TRANSITION = grid.MAX_TRANSITION
 MAXCAP_LOADS = [1e-15, 4e-15, 16e-15, 64e-15, 256e-15, 1024e-15, 4096e-15]
 MAXCAP_STEPS = 4
 MAXCAP_TOLERANCE = 0.002
@@ -77,7 +77,8 @@ def _edge_points(slew: float, loads: list[float], prefix: str) -> list[Point]:
 def find_max_capacitance(contexts: list[DeckContext], executor: Executor | None) -> dict[str, tuple]:
     """Load at which the slower output edge reaches max_transition at the fastest input."""
     # one deck a cell and edge, so results pair up by position
-    assert len(MAXCAP_LOADS) <= POINTS_PER_DECK
+    if len(MAXCAP_LOADS) > POINTS_PER_DECK:
+        raise BasaltError("max capacitance sweep does not fit one deck")
     coarse = {}
     decks = []
     for context in contexts:
