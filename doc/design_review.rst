@@ -1,12 +1,13 @@
 Design review
 =============
 
-Two reviews of the plan came before design work. In the first, three
-reviewers who had no part in the plan and got only the specification and the
-plan worked concrete cases through it with OpenSTA, Icarus and ngspice on this
-machine, and kept only faults shown with a failing case. The cases of the
-second were found by reading the plan and the specification, and nothing in
-them was simulated.
+Two reviews of the first plan of the design came before design work. In the
+first, three reviewers who had no part in that plan, and got only the
+Specification and the first plan (which Design of basalt-arrival now
+replaces), worked concrete cases through it with OpenSTA, Icarus and ngspice
+on this machine, and kept only faults shown with a failing case. The cases of
+the second were found by reading the first plan and the Specification, and
+nothing in them was simulated.
 
 .. list-table:: Findings of the first review (1.1 to 1.10) and cases of the second (2.1 to 2.3)
    :header-rows: 1
@@ -31,8 +32,8 @@ them was simulated.
        ``1ns/1fs``. The playback must match the sum of the written values to
        half a digit per entry, and it fails when it equals an unannotated run
        or when ``vvp`` prints an SDF message. Arcs with a negative delay are
-       kept out of the playback and listed (the plan, section SDF and Verilog
-       views).
+       kept out of the playback and listed (Design of basalt-arrival, section
+       SDF and Verilog views).
      - SDF playback test on each path of the case set, both edges, min and
        max analysis.
      - Not built yet: ``sdf:icarus``, ``verilog:views``.
@@ -42,12 +43,12 @@ them was simulated.
        gap is far outside the 0.5 ps bound. With SLEEP_B as plain data,
        OpenSTA finds no path at all.
      - serious
-     - The latch follows OpenSTA's rules (the plan, section Timing graph and
-       forward pass). ``set_case_analysis 1`` on SLEEP_B makes D→Q
-       combinational and 0 cuts it. With a clock on SLEEP_B, max analysis may
-       pass D→Q and min analysis launches from SLEEP_B. Otherwise the latch
-       cuts the path and the report says so. Paths that would borrow are
-       listed.
+     - The latch follows OpenSTA's rules (Design of basalt-arrival, section
+       Timing graph and forward pass). ``set_case_analysis 1`` on SLEEP_B
+       makes D→Q combinational and 0 cuts it. With a clock on SLEEP_B, max
+       analysis may pass D→Q and min analysis launches from SLEEP_B.
+       Otherwise the latch cuts the path and the report says so. Paths that
+       would borrow are listed.
      - Latch cases against OpenSTA under each of the three SDC set-ups.
      - Not built yet: ``timing:latch``, ``compare:opensta``,
        ``basalt:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present``.
@@ -61,8 +62,8 @@ them was simulated.
      - serious
      - Slews are propagated over the whole graph apart from arrivals, and an
        unconstrained port carries its transition. Trace-back takes
-       ``-through``. The case figures were corrected (the plan, section Case
-       set).
+       ``-through``. The case figures were corrected (Design of
+       basalt-arrival, section Case set).
      - Timing-graph lesson case and slew-merge case against OpenSTA.
      - Not built yet: ``timing:graph``, ``reader:sdc``,
        ``case:timing_graph_lesson``, ``case:slew_merge``.
@@ -96,7 +97,10 @@ them was simulated.
      - Stage sweep over li1, met1 and met3 lengths with each driver, giving
        the limit and each listed class with its measured error.
      - Not built yet: ``wire:reduced_pi``, ``reference:stages``,
-       ``reference:paths``, ``next:effective_capacitance``.
+       ``reference:paths``, ``next:effective_capacitance``. The divisor has
+       since become the driver's output transition, because a table delay
+       can be near zero or negative (Design of basalt-arrival, section
+       Timing graph and forward pass).
    * - 1.6
      - The kit median gate misses at the slow corner. At ss_100C_1v60 the
        kit's tables are a median 13.7% slower than ngspice on the extracted
@@ -107,7 +111,7 @@ them was simulated.
      - Each corner is measured for all five cells before it is built. A
        corner that misses is left out, listed with its median, and the kit's
        bias is reported as a finding. The gate is not eased and ``unlike_kit``
-       is not set (the plan, section Characterisation).
+       is not set (Design of basalt-arrival, section Characterisation).
      - Per-corner kit comparison by the sign-off ``reference`` check, named
        in the report.
      - Fixed at tt_025C_1v80 for clkinvkapwr_8 and clkbufkapwr_2. The
@@ -198,7 +202,8 @@ them was simulated.
        can set the same edge of X. X stores one arrival with SLEEP as its
        predecessor. A request for the path through A follows the stored
        edges back from the endpoint to SLEEP, does not reach A and finds no
-       path. This is the case the plan offers ``-through`` for, where another
+       path. This is the case that ``-through`` is offered for (Design of
+       basalt-arrival, section Timing graph and forward pass), where another
        path is worse at the same endpoint. The slew_merge case does not show
        the fault, because its side input has no arrival and A always wins.
      - serious
@@ -217,7 +222,7 @@ them was simulated.
        calculator, so it follows the error. On the last net of a path the
        slew does not enter the arrival, so the 10% path gate cannot see it,
        yet it selects the setup and hold values at a latch's D. The 0.5 ps
-       comparison with OpenSTA has no wires. The specification asks that each
+       comparison with OpenSTA has no wires. The Specification asks that each
        kind of reported figure be checked tightly enough to catch a factor
        of 2.
      - serious
@@ -229,6 +234,7 @@ them was simulated.
        ``wire:two_pole``.
 
 Later work that changes the architecture is reviewed in the same way, by one
-fresh reviewer who sees only the specification and the changed plan. Each fault
-shown with a failing case is added to this table with its severity, fix and
-covering test, and the plan is fixed before the work goes on.
+fresh reviewer who sees only the Specification and the changed Design of
+basalt-arrival. Each fault shown with a failing case is added to this table
+with its severity, fix and covering test, and the design is fixed before the
+work goes on.

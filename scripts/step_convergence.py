@@ -3,11 +3,14 @@
 import os
 import sys
 import tempfile
+from datetime import date
 
 from basalt_arrival.characterise import decks
 from basalt_arrival.characterise.cells import cell_spec
+from basalt_arrival.characterise.report import git_commit
 from basalt_arrival.characterise.run import SlewModel
 from basalt_arrival.config import load_settings
+from basalt_arrival.spice.cache import ngspice_version
 from basalt_arrival.spice.runner import run_all
 
 CELLS = ["sky130_fd_sc_hd__lpflow_clkbufkapwr_2", "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"]
@@ -28,7 +31,7 @@ def measure(divisor: int) -> dict:
         settings = load_settings()
         results = {}
         for cell in CELLS:
-            context = decks.DeckContext(cell_spec(cell), settings.corners["tt_025C_1v80"], settings.spice_options)
+            context = decks.DeckContext(cell_spec(cell), settings.corner("tt_025C_1v80"), settings.spice_options)
             for edge in ("rise", "fall"):
                 points = [decks.Point(slew, load, f"p{i}") for i, (slew, load) in enumerate(POINTS)]
                 deck = decks.arc_decks(context, context.cell.arcs[0], edge, points, MODEL, f"step{divisor}")
@@ -40,6 +43,8 @@ def measure(divisor: int) -> dict:
 
 def main() -> int:
     os.environ.setdefault("BASALT_CACHE", tempfile.mkdtemp(prefix="basalt_step_"))
+    print(f"# written by scripts/step_convergence.py, run of {date.today().isoformat()} at commit {git_commit()}, "
+          f"{ngspice_version().split(' :')[0]}")
     normal, fine = measure(25), measure(100)
     worst = 0.0
     for key, values in normal.items():

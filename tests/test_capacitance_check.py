@@ -5,8 +5,8 @@ from basalt_arrival.errors import BasaltError
 
 
 def summary(rise, fall, second_rise=2e-15, second_fall=2e-15):
-    return {"cell": {"capacitance": {"A": {"rise_cap": rise, "fall_cap": fall}},
-                     "capacitance_second": {"A": {"rise_cap": second_rise, "fall_cap": second_fall}}}}
+    return {"cells": {"cell": {"capacitance": {"A": {"rise_cap": rise, "fall_cap": fall}},
+                               "capacitance_second": {"A": {"rise_cap": second_rise, "fall_cap": second_fall}}}}}
 
 
 def verdicts(data):
@@ -28,7 +28,8 @@ def test_swapped_edges_fail_where_edges_differ():
         {"rise": False, "fall": False}
 
 
-@pytest.mark.parametrize("data", [None, {}, {"cell": {"capacitance": {"A": {"rise_cap": 1e-15}}}},
+@pytest.mark.parametrize("data", [None, {}, {"cells": {"cell": {"capacitance": {"A": {"rise_cap": 1e-15}}}}},
+                                  {"cells": []}, summary(2e-15, 2e-15)["cells"],
                                   summary("x", 1e-15), summary(0.0, 1e-15)])
 def test_missing_or_garbled_summary_fails(data):
     with pytest.raises(BasaltError):

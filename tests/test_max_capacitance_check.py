@@ -1,3 +1,4 @@
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -25,7 +26,7 @@ def library(rise_at_max, fall_at_max, max_capacitance=100e-15):
                     rise_transition=table(scaled(rise_at_max)), fall_transition=table(scaled(fall_at_max)))
     output = Pin("X", direction="output", max_capacitance=max_capacitance, timings=[timing])
     cell = Cell("buffer", pins={"A": Pin("A", direction="input"), "X": output})
-    return SimpleNamespace(cells={"buffer": cell})
+    return SimpleNamespace(path=Path("buffer.lib"), cells={"buffer": cell})
 
 
 def only(rows):
@@ -60,9 +61,9 @@ def test_factor_of_two_in_max_capacitance_fails():
 def test_missing_attribute_or_table_fails():
     lib = library(1.5e-9, 1.0e-9)
     lib.cells["buffer"].pins["X"].max_capacitance = None
-    with pytest.raises(BasaltError, match="max_capacitance"):
+    with pytest.raises(BasaltError, match=r"^buffer\.lib: .*max_capacitance"):
         max_capacitance_rows(lib)
     lib = library(1.5e-9, 1.0e-9)
     lib.cells["buffer"].pins["X"].timings = [Timing("A")]
-    with pytest.raises(BasaltError, match="transition"):
+    with pytest.raises(BasaltError, match=r"^buffer\.lib: .*transition"):
         max_capacitance_rows(lib)

@@ -1,4 +1,6 @@
+import io
 import re
+import sys
 import threading
 from pathlib import Path
 
@@ -59,7 +61,7 @@ def test_good_deck_is_cached_and_not_rerun(tmp_path, monkeypatch):
     assert 1e-9 < values["rise_time"] < 3e-9
     assert len(cache_entries(tmp_path)) == 1
 
-    monkeypatch.setattr(runner.subprocess, "run", refuse_ngspice)
+    monkeypatch.setattr(runner.subprocess, "Popen", refuse_ngspice)
     assert simulate(good) == values
 
 
@@ -79,7 +81,7 @@ def test_cache_entry_without_expected_name_raises(monkeypatch):
     good = deck("rc_good", "rise_time")
     key = cache.deck_key(good.text)
     cache.store(key, good.name, {"fall_time": 1e-9})
-    monkeypatch.setattr(runner.subprocess, "run", refuse_ngspice)
+    monkeypatch.setattr(runner.subprocess, "Popen", refuse_ngspice)
     with pytest.raises(SpiceError, match=rf"deck rc_good: cache entry .*{key}\.json lacks \['rise_time'\]"):
         simulate(good)
 
@@ -128,3 +130,41 @@ def test_run_folder_follows_basalt_run(tmp_path, monkeypatch):
     with pytest.raises(SpiceError):
         simulate(deck("rc_control_syntax", "swing"))
     assert list((tmp_path / "second").rglob("rc_control_syntax.sp"))
+
+
+def test_run_folder_set_by_the_command_beats_basalt_run(tmp_path):
+    runner.use_run_root(tmp_path / "work" / "run")
+    try:
+        with pytest.raises(SpiceError):
+            simulate(deck("rc_control_syntax", "swing"))
+    finally:
+        runner.use_run_root(None)
+    assert list((tmp_path / "work" / "run").rglob("rc_control_syntax.sp"))
+    assert not (tmp_path / "run").exists()
+
+
+# progress
+
+def test_progress_line_a_batch_without_terminal(capsys):
+    good = deck("rc_good", "rise_time")
+    other = Deck("rc_good_double_load", good.text.replace("cload out 0 1p", "cload out 0 2p"), good.expects)
+    run_all([good, other], progress="start grid")
+    assert re.fullmatch(r"start grid: 2 decks, \d+\.\d s\n", capsys.readouterr().err)
+
+
+def test_no_progress_line_without_label(capsys):
+    run_all([deck("rc_good", "rise_time")])
+    assert capsys.readouterr().err == ""
+
+
+class Terminal(io.StringIO):
+    def isatty(self):
+        return True
+
+
+def test_bar_instead_of_line_on_a_terminal(monkeypatch):
+    terminal = Terminal()
+    monkeypatch.setattr(sys, "stderr", terminal)
+    run_all([deck("rc_good", "rise_time")], progress="start grid")
+    assert "start grid" in terminal.getvalue()
+    assert "1 decks" not in terminal.getvalue()

@@ -1,14 +1,40 @@
 import argparse
 import json
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from importlib import metadata
 from pathlib import Path
 
-from .config import ROOT, gmin, load_settings
+from .characterise.cells import EXTRACTED
+from .config import ROOT, SIGNOFF_CONFIG, gmin, load_settings
 from .errors import BasaltError
 from .liberty.table import LibertyError
+
+DEFAULT_WORK = ROOT / "build" / "characterise"
+
+
+def _count(value: int, option: str) -> int:
+    if value < 1:
+        raise BasaltError(f"{option} must be 1 or more, got {value}")
+    return value
+
+
+def _library_cells(path: Path) -> list[str]:
+    """Cell names of a Liberty file, read by pattern so that a broken file still names them."""
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise BasaltError(f"{path}: cannot read: {error.strerror or error}") from None
+    return re.findall(r"^\s*cell\s*\(\s*\"?([^\s\"()]+)\"?\s*\)", text, re.MULTILINE)
+
+
+def characterise_command(corner: str, cells: list[str], no_unseen: bool) -> str:
+    """The command line recorded in the library and the summary."""
+    command = f"basalt-arrival characterise --corner {corner} --cells {' '.join(cells)}"
+    return command + (" --no-unseen" if no_unseen else "")
 
 
 def _characterise(arguments) -> int:
@@ -17,22 +43,36 @@ def _characterise(arguments) -> int:
     from .characterise.run import characterise
     from .characterise.unseen import load_points
     from .liberty.writer import write_atomic
+    from .spice.runner import use_run_root
 
+    jobs = _count(arguments.jobs, "--jobs")
     settings = load_settings(arguments.config)
     gmin(settings)
-    if arguments.corner not in settings.corners:
-        raise BasaltError(f"corner {arguments.corner} is not in {arguments.config}")
-    corner = settings.corners[arguments.corner]
+    corner = settings.corner(arguments.corner)
     specs = [cell_spec(name) for name in arguments.cells]
     points = load_points(arguments.unseen / f"{corner.name}.json") if not arguments.no_unseen else {}
 
-    started = time.monotonic()
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as executor:
-        results = characterise(settings, corner, specs, executor, points)
+    # a subset run never replaces a fuller library
+    out = arguments.out / f"{library_name(corner)}.lib"
+    if out.exists():
+        dropped = sorted(set(_library_cells(out)) - set(arguments.cells))
+        if dropped:
+            raise BasaltError(f"{out} holds {', '.join(dropped)}, which this run would drop; "
+                              f"name every cell of the library, or remove the file or give another --out "
+                              f"to build fewer cells")
 
-    command = f"basalt-arrival characterise --corner {corner.name} --cells {' '.join(arguments.cells)}"
+    # run folders: --work, then $BASALT_RUN
+    work = arguments.work or DEFAULT_WORK
+    if arguments.work is not None or "BASALT_RUN" not in os.environ:
+        use_run_root(work / "run")
+
+    started = time.monotonic()
+    with ThreadPoolExecutor(max_workers=jobs) as executor:
+        results = characterise(settings, corner, specs, executor, points, arguments.netlists)
+
+    command = characterise_command(corner.name, arguments.cells, arguments.no_unseen)
     text = build_library(corner, results, command)
-    summary = {
+    summary = {"command": command, "corner": corner.name, "cells": {
         result.spec.name: {
             "max_capacitance": result.max_capacitance,
             "max_capacitance_slews": result.max_capacitance_slews,
@@ -40,12 +80,11 @@ def _characterise(arguments) -> int:
             "capacitance_second": result.capacitance_rc,
             "tables": {f"{t.arc.related}/{t.in_edge}": {"slews": len(t.slews), "loads": len(t.loads),
                                                          "rounds": t.rounds} for t in result.tables},
-        } for result in results}
+        } for result in results}}
     unseen = {result.spec.name: {f"{t.arc.related}/{t.in_edge}": t.unseen for t in result.tables}
               for result in results}
 
-    out = arguments.out / f"{library_name(corner)}.lib"
-    folder = arguments.work / corner.name
+    folder = work / corner.name
     write_atomic(folder / "summary.json", json.dumps(summary, indent=1, sort_keys=True))
     write_atomic(folder / "unseen.json", json.dumps(unseen, indent=1, sort_keys=True))
     write_atomic(out, text)
@@ -58,7 +97,7 @@ def _unseen_points(arguments) -> int:
     from .characterise.unseen import dump_points, generate
     from .liberty.writer import write_atomic
 
-    data = generate(arguments.library, arguments.seed, arguments.count)
+    data = generate(arguments.library, arguments.seed, _count(arguments.count, "--count"))
     data["generator"] = (f"basalt-arrival unseen-points --library {arguments.library} "
                          f"--seed {arguments.seed} --count {arguments.count}")
     write_atomic(arguments.output, dump_points(data))
@@ -94,6 +133,7 @@ def _max_capacitance_check(arguments) -> int:
     from .liberty.reader import read_liberty
 
     rows = max_capacitance_rows(read_liberty(arguments.library))
+    print(f"library {arguments.library}")
     print(max_capacitance_report(rows))
     return 0 if all(row.passed for row in rows) else 1
 
@@ -118,69 +158,111 @@ def _report(arguments) -> int:
     corner = arguments.corner
     library = arguments.library or ROOT / "build" / "lib" / f"basalt_lpflow__{corner}.lib"
     points = arguments.points or ROOT / "tests" / "cases" / "unseen" / f"{corner}.json"
-    output = arguments.output or ROOT / "doc" / "reports" / f"characterisation_{corner.split('_')[0]}.md"
+    output = arguments.output or ROOT / "doc" / "reports" / f"characterisation_{corner}.md"
     text = write_report(corner, library, points, arguments.work, arguments.signoff_report)
     write_atomic(output, text)
     print(f"wrote {output}")
     return 0
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="basalt-arrival")
+class _DefaultsShown(argparse.HelpFormatter):
+    """Help text with the default, where there is one that the text does not give."""
+
+    def _get_help_string(self, action):
+        text = action.help or ""
+        if action.default in (None, False, argparse.SUPPRESS) or "default:" in text or action.required:
+            return text
+        return f"{text} (default: %(default)s)"
+
+
+def _version() -> str:
+    try:
+        return metadata.version("basalt-arrival")
+    except metadata.PackageNotFoundError:
+        return "unknown (not installed)"
+
+
+def build_parser() -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(prog="basalt-arrival", allow_abbrev=False,
+                                     description="Characterise sky130 lpflow cells into Liberty and check the result.")
+    parser.add_argument("--version", action="version", version=f"%(prog)s {_version()}")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    run = commands.add_parser("characterise", help="characterise cells at one corner and write Liberty")
-    run.add_argument("--corner", required=True)
-    run.add_argument("--cells", nargs="+", required=True)
-    run.add_argument("--config", type=Path, default=ROOT / "signoff" / "basalt.toml")
-    run.add_argument("--out", type=Path, default=ROOT / "build" / "lib")
-    run.add_argument("--work", type=Path, default=ROOT / "build" / "characterise")
-    run.add_argument("--unseen", type=Path, default=ROOT / "tests" / "cases" / "unseen")
+    def command(name, help_text):
+        return commands.add_parser(name, help=help_text, description=help_text, allow_abbrev=False,
+                                   formatter_class=_DefaultsShown)
+
+    run = command("characterise", "characterise cells at one corner and write Liberty")
+    run.add_argument("--corner", required=True, help="corner name from the sign-off configuration")
+    run.add_argument("--cells", nargs="+", required=True, metavar="CELL",
+                     help="every cell of the corner's library; a run on fewer refuses to replace a fuller library")
+    run.add_argument("--config", type=Path, default=SIGNOFF_CONFIG,
+                     help="sign-off configuration; its include is read relative to the project's root")
+    run.add_argument("--netlists", type=Path, default=EXTRACTED,
+                     help="folder of the extracted netlists, CELL.spice, that signoff extract writes")
+    run.add_argument("--out", type=Path, default=ROOT / "build" / "lib", help="folder for the Liberty file")
+    run.add_argument("--work", type=Path, default=None,
+                     help=f"folder for the summary, the unseen-point results and the run folders "
+                          f"(default: $BASALT_RUN for run folders if set, else {DEFAULT_WORK})")
+    run.add_argument("--unseen", type=Path, default=ROOT / "tests" / "cases" / "unseen",
+                     help="folder of the committed unseen points, one CORNER.json a corner")
     run.add_argument("--no-unseen", action="store_true", help="skip the unseen points (first build only)")
-    run.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    run.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                     help="ngspice processes at once, one thread each")
     run.set_defaults(handler=_characterise)
 
-    points = commands.add_parser("unseen-points", help="draw the unseen points from a library's grids")
-    points.add_argument("--library", type=Path, required=True)
-    points.add_argument("--output", type=Path, required=True)
-    points.add_argument("--seed", type=int, default=20261219)
-    points.add_argument("--count", type=int, default=20)
+    points = command("unseen-points", "draw the unseen points from a library's grids")
+    points.add_argument("--library", type=Path, required=True, help="Liberty whose grids the points avoid")
+    points.add_argument("--output", type=Path, required=True, help="point file to write")
+    points.add_argument("--seed", type=int, default=20261219, help="seed of the random draw")
+    points.add_argument("--count", type=int, default=20, help="points a table")
     points.set_defaults(handler=_unseen_points)
 
-    gate = commands.add_parser("unseen-gate", help="worst unseen-point error of every table")
-    gate.add_argument("--library", type=Path, required=True)
-    gate.add_argument("--points", type=Path, required=True)
-    gate.add_argument("--results", type=Path, required=True)
+    gate = command("unseen-gate", "worst unseen-point error of every table, against 5%% or 2 ps")
+    gate.add_argument("--library", type=Path, required=True, help="Liberty to judge")
+    gate.add_argument("--points", type=Path, required=True, help="committed unseen points of the corner")
+    gate.add_argument("--results", type=Path, required=True, help="unseen.json of the characterisation run")
     gate.set_defaults(handler=_unseen_gate)
 
-    check = commands.add_parser("capacitance-check", help="pin capacitance against its second definition")
-    check.add_argument("--summary", type=Path, required=True)
+    check = command("capacitance-check", "pin capacitance against its second definition, within 10%%")
+    check.add_argument("--summary", type=Path, required=True, help="summary.json of the characterisation run")
     check.set_defaults(handler=_capacitance_check)
 
-    limit = commands.add_parser("max-capacitance-check",
-                                help="output slew at max_capacitance and the fastest input, from the tables")
-    limit.add_argument("--library", type=Path, required=True)
+    limit = command("max-capacitance-check",
+                    "output slew at max_capacitance and the fastest input, from the tables, within 2%% of 1.5 ns")
+    limit.add_argument("--library", type=Path, required=True, help="Liberty to check")
     limit.set_defaults(handler=_max_capacitance_check)
 
-    pending = commands.add_parser("pending-check", help="print the pending list; fail on an accuracy row")
-    pending.add_argument("pending", type=Path, nargs="?", default=ROOT / "signoff" / "pending")
+    pending = command("pending-check", "print the pending list; fail on an accuracy row")
+    pending.add_argument("pending", type=Path, nargs="?", default=ROOT / "signoff" / "pending",
+                         help="pending list")
     pending.set_defaults(handler=_pending_check)
 
-    report = commands.add_parser("report", help="write the characterisation report of the last build")
-    report.add_argument("--corner", default="tt_025C_1v80")
-    report.add_argument("--library", type=Path, help="default: the fresh build of the corner")
-    report.add_argument("--points", type=Path, help="default: the corner's committed unseen points")
-    report.add_argument("--work", type=Path, default=ROOT / "build" / "characterise")
-    report.add_argument("--signoff-report", type=Path, default=ROOT / "build" / "signoff" / "basalt" / "report.json")
-    report.add_argument("--output", type=Path, help="default: doc/reports/characterisation_PROCESS.md")
+    report = command("report", "write the characterisation report of the last build")
+    report.add_argument("--corner", default="tt_025C_1v80", help="corner of the build")
+    report.add_argument("--library", type=Path,
+                        help="Liberty to report (default: the fresh build, build/lib/basalt_lpflow__CORNER.lib)")
+    report.add_argument("--points", type=Path,
+                        help="unseen points (default: the committed tests/cases/unseen/CORNER.json)")
+    report.add_argument("--work", type=Path, default=DEFAULT_WORK, help="work folder of the characterisation run")
+    report.add_argument("--signoff-report", type=Path, default=ROOT / "build" / "signoff" / "basalt" / "report.json",
+                        help="report.json of the sign-off run")
+    report.add_argument("--output", type=Path,
+                        help="report to write (default: doc/reports/characterisation_CORNER.md)")
     report.set_defaults(handler=_report)
+    return parser
 
-    arguments = parser.parse_args(argv)
+
+def main(argv=None) -> int:
+    arguments = build_parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
     except (BasaltError, LibertyError) as error:
         print(f"basalt-arrival: error: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print("basalt-arrival: interrupted, ngspice runs stopped", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

@@ -26,6 +26,16 @@ class Settings:
     cells: list[str]
     spice_options: str
     extra: dict = field(default_factory=dict)
+    path: Path | None = None
+    included: Path | None = None
+
+    def corner(self, name: str) -> Corner:
+        if name in self.corners:
+            return self.corners[name]
+        files = str(self.path)
+        if self.included:
+            files += f" or the file it includes, {self.included}"
+        raise ConfigError(f"corner {name} is not defined in {files} (corners: {', '.join(self.corners)})")
 
 
 def _load_toml(path: Path) -> dict:
@@ -38,14 +48,26 @@ def _load_toml(path: Path) -> dict:
         raise ConfigError(f"{path}: {error}") from None
 
 
+def include_path(include: str, root: Path = ROOT) -> Path:
+    """An include as sign-off reads it: relative to the project's root, wherever the file lies."""
+    return Path(include) if Path(include).is_absolute() else root / include
+
+
 def load_settings(path: Path = SIGNOFF_CONFIG) -> Settings:
     """Read the sign-off configuration and the limits file it includes."""
     path = Path(path)
     data = _load_toml(path)
     merged = dict(data)
     include = data.get("include")
+    included_path = None
     if include:
-        included = _load_toml(path.parent.parent / include if not Path(include).is_absolute() else Path(include))
+        if not isinstance(include, str):
+            raise ConfigError(f"{path}: include = {include!r} is not a path")
+        included_path = include_path(include)
+        if not included_path.is_file():
+            raise ConfigError(f"{path}: include {include} not found at {included_path} "
+                              f"(include paths are relative to the project's root, {ROOT}, as sign-off reads them)")
+        included = _load_toml(included_path)
         for key, value in included.items():
             if key == "corner":
                 continue
@@ -78,17 +100,18 @@ def load_settings(path: Path = SIGNOFF_CONFIG) -> Settings:
     if not cells:
         raise ConfigError(f"{path}: no [library] cells")
     options = merged.get("spice", {}).get("options", "")
-    return Settings(corners, cells, options, merged)
+    return Settings(corners, cells, options, merged, path, included_path)
 
 
 def gmin(settings: Settings) -> float:
+    source = settings.path or SIGNOFF_CONFIG
     match = re.search(r"\bgmin\s*=\s*(\S+)", settings.spice_options, re.IGNORECASE)
     if not match:
-        raise ConfigError("signoff/basalt.toml: [spice] options sets no gmin")
+        raise ConfigError(f"{source}: [spice] options sets no gmin")
     try:
         return float(match.group(1))
     except ValueError:
-        raise ConfigError(f"signoff/basalt.toml: gmin {match.group(1)!r} is not a number") from None
+        raise ConfigError(f"{source}: gmin {match.group(1)!r} is not a number") from None
 
 
 def kit_root(kit: str | None = None) -> Path:

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import BasaltError
+from ..liberty.table import LibertyError
 from .grid import MAX_TRANSITION
 
 CAPACITANCE_BOUND = 0.10
@@ -28,8 +29,11 @@ def capacitance_rows(summary: dict | None, source: Path | str = "summary") -> li
     """Pin capacitance (charge from the ramp source) against charge through a resistor."""
     if not summary:
         raise BasaltError(f"{source}: no characterisation summary")
+    cells = summary.get("cells") if isinstance(summary, dict) else None
+    if not isinstance(cells, dict):
+        raise BasaltError(f"{source}: garbled summary, no table of cells")
     rows = []
-    for cell, entry in sorted(summary.items()):
+    for cell, entry in sorted(cells.items()):
         try:
             first, second = entry["capacitance"], entry["capacitance_second"]
             for pin in sorted(first):
@@ -80,6 +84,7 @@ class MaxCapacitanceRow:
 
 def max_capacitance_rows(library) -> list[MaxCapacitanceRow]:
     """Slower output slew at the fastest input slew and max_capacitance, read from the written tables."""
+    source = library.path
     rows = []
     for cell_name in sorted(library.cells):
         cell = library.cells[cell_name]
@@ -88,19 +93,22 @@ def max_capacitance_rows(library) -> list[MaxCapacitanceRow]:
             if pin.direction != "output":
                 continue
             if pin.max_capacitance is None:
-                raise BasaltError(f"{cell_name} {pin_name}: no max_capacitance")
+                raise BasaltError(f"{source}: {cell_name} {pin_name}: no max_capacitance")
             slews = {}
             for edge in ("rise", "fall"):
                 tables = [getattr(timing, f"{edge}_transition") for timing in pin.timings]
                 tables = [table for table in tables if table is not None]
                 if not tables:
-                    raise BasaltError(f"{cell_name} {pin_name}: no {edge}_transition table")
-                slews[edge] = max(table.at(input_net_transition=min(table.index("input_net_transition")),
-                                           total_output_net_capacitance=pin.max_capacitance)
-                                  for table in tables)
+                    raise BasaltError(f"{source}: {cell_name} {pin_name}: no {edge}_transition table")
+                try:
+                    slews[edge] = max(table.at(input_net_transition=min(table.index("input_net_transition")),
+                                               total_output_net_capacitance=pin.max_capacitance)
+                                      for table in tables)
+                except LibertyError as error:
+                    raise BasaltError(f"{source}: {cell_name} {pin_name} {edge}_transition: {error}") from None
             rows.append(MaxCapacitanceRow(cell_name, pin_name, pin.max_capacitance, slews["rise"], slews["fall"]))
     if not rows:
-        raise BasaltError("no output pin with max_capacitance to check")
+        raise BasaltError(f"{source}: no output pin with max_capacitance to check")
     return rows
 
 

@@ -1,10 +1,11 @@
 from dataclasses import dataclass
+from pathlib import Path
 
 from ..config import Corner
 from ..spice.deck import render, spice_number
 from ..spice.models import corner_model_lines
 from ..spice.runner import Deck
-from .cells import GROUND_PINS, CellSpec, Arc, extracted_netlist, subcircuit_ports
+from .cells import EXTRACTED, GROUND_PINS, CellSpec, Arc, extracted_netlist, subcircuit_ports
 
 T0 = 10e-12
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
@@ -25,9 +26,10 @@ class DeckContext:
     corner: Corner
     options: str
     derate: float = 1.0
+    netlists: Path = EXTRACTED
 
     def __post_init__(self):
-        self.netlist = extracted_netlist(self.cell.name)
+        self.netlist = extracted_netlist(self.cell.name, self.netlists)
         self.ports = subcircuit_ports(self.netlist, self.cell.name)
         self.models = "\n".join(corner_model_lines(self.corner.process))
 

@@ -1,5 +1,6 @@
 from concurrent.futures import Executor
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -8,7 +9,7 @@ from ..errors import BasaltError
 from ..liberty.table import Table
 from ..spice.runner import run_all
 from . import grid
-from .cells import Arc, CellSpec
+from .cells import EXTRACTED, Arc, CellSpec
 from .decks import POINTS_PER_DECK, DeckContext, Point, arc_decks, capacitance_deck, capacitance_rc_deck
 
 MAX_TRANSITION = grid.MAX_TRANSITION
@@ -225,9 +226,10 @@ def _split(lines: list[float], intervals: list[int]) -> tuple[list[float], list[
 
 
 def characterise(settings: Settings, corner: Corner, specs: list[CellSpec], executor: Executor | None,
-                 unseen: dict[str, dict[str, list[tuple[float, float]]]]) -> list[CellResult]:
+                 unseen: dict[str, dict[str, list[tuple[float, float]]]],
+                 netlists: Path = EXTRACTED) -> list[CellResult]:
     """Characterise cells at one corner: max capacitance, pin capacitance, refined grids, unseen points."""
-    contexts = [DeckContext(spec, corner, settings.spice_options) for spec in specs]
+    contexts = [DeckContext(spec, corner, settings.spice_options, netlists=netlists) for spec in specs]
     maxcap = find_max_capacitance(contexts, executor)
 
     sweeps: list[Sweep] = []

@@ -137,14 +137,18 @@ def load_points(path: Path) -> dict[str, dict[str, list[tuple[float, float]]]]:
     return points
 
 
-def worst_of(rows: list[TableWorst]) -> TableWorst:
+def worst_of(rows: list[TableWorst], source: Path | str = "unseen points") -> TableWorst:
     if not rows:
-        raise UnseenError("no unseen points to judge")
+        raise UnseenError(f"{source}: no unseen points to judge")
     return max(rows, key=lambda row: row.ratio)
 
 
 def judge(library_path: Path, points_path: Path, results_path: Path) -> list[TableWorst]:
-    """Worst error of each delay and slew table at the committed unseen points."""
+    """Worst error of each delay and slew table at the committed unseen points.
+
+    Every table of the point file must be in the library too, so that a build
+    on fewer cells than the committed library fails here.
+    """
     library = read_liberty(library_path)
     points = load_points(points_path)
     results_path = Path(results_path)
@@ -154,48 +158,72 @@ def judge(library_path: Path, points_path: Path, results_path: Path) -> list[Tab
         results = json.loads(results_path.read_text())
     except ValueError as error:
         raise UnseenError(f"garbled unseen results {results_path}: {error}") from None
+    if not isinstance(results, dict):
+        raise UnseenError(f"garbled unseen results {results_path}: not a table of cells")
 
-    worst = []
+    worst, judged = [], set()
     for cell_name in sorted(library.cells):
         if cell_name not in points:
-            raise UnseenError(f"{points_path}: no points for cell {cell_name}")
+            raise UnseenError(f"{points_path}: no points for cell {cell_name} of {library_path}")
         cell = library.cells[cell_name]
         for pin_name in sorted(cell.pins):
             for timing in cell.pins[pin_name].timings:
                 for out_edge, names in EDGE_TABLES.items():
                     if getattr(timing, names[0]) is None:
                         continue
-                    key = f"{timing.related_pin}/{input_edge(timing.timing_sense, out_edge)}"
+                    try:
+                        key = f"{timing.related_pin}/{input_edge(timing.timing_sense, out_edge)}"
+                    except UnseenError as error:
+                        raise UnseenError(f"{library_path}: {cell_name} {pin_name}: {error}") from None
                     wanted = points[cell_name].get(key)
                     if wanted is None:
                         raise UnseenError(f"{points_path}: no points for {cell_name} {key}")
-                    measured = results.get(cell_name, {}).get(key)
+                    cell_results = results.get(cell_name, {})
+                    if not isinstance(cell_results, dict):
+                        raise UnseenError(f"garbled unseen results {results_path}: {cell_name} is not a table")
+                    measured = cell_results.get(key)
                     if measured is None:
                         raise UnseenError(f"{results_path}: no results for {cell_name} {key}")
+                    judged.add((cell_name, key))
                     for table_name, field in zip(names, ("delay", "transition")):
-                        worst.append(_table_worst(cell_name, table_name, timing, wanted, measured, field))
+                        worst.append(_table_worst(cell_name, table_name, timing, wanted, measured, field,
+                                                  (library_path, points_path, results_path)))
+
+    absent = sorted(f"{cell} {key}" for cell, tables in points.items() for key in tables
+                    if (cell, key) not in judged)
+    if absent:
+        raise UnseenError(f"{library_path} lacks tables that {points_path} holds points for: {', '.join(absent)}")
     return worst
 
 
-def _table_worst(cell_name, table_name, timing, wanted, measured, field) -> TableWorst:
+def _table_worst(cell_name, table_name, timing, wanted, measured, field, sources) -> TableWorst:
+    library_path, points_path, results_path = sources
     table = getattr(timing, table_name)
     if table is None:
-        raise UnseenError(f"{cell_name}: no {table_name} table for {timing.related_pin}")
+        raise UnseenError(f"{library_path}: {cell_name}: no {table_name} table for {timing.related_pin}")
     slews = table.indices[table.variables.index("input_net_transition")]
     loads = table.indices[table.variables.index("total_output_net_capacitance")]
-    by_point = {(grid.key(entry["slew"]), grid.key(entry["load"])): entry for entry in measured}
+    try:
+        by_point = {(grid.key(entry["slew"]), grid.key(entry["load"])): entry for entry in measured}
+    except (KeyError, TypeError, ValueError) as error:
+        raise UnseenError(f"garbled unseen results {results_path}: {cell_name} {table_name}: {error}") from None
     rows = []
     for slew, load in wanted:
         entry = by_point.get((grid.key(slew), grid.key(load)))
         if entry is None:
-            raise UnseenError(f"{cell_name} {table_name}: point ({slew:.4g} s, {load:.4g} F) was not simulated")
+            raise UnseenError(f"{results_path}: {cell_name} {table_name}: point ({slew:.4g} s, {load:.4g} F) "
+                              f"was not simulated")
         if not (_clear_of_lines(slew, slews) and _clear_of_lines(load, loads)):
-            raise UnseenError(f"{cell_name} {table_name}: point ({slew:.4g} s, {load:.4g} F) is on or outside "
-                              f"the grid, so the fit has seen it; regenerate the point list")
+            raise UnseenError(f"{points_path}: {cell_name} {table_name}: point ({slew:.4g} s, {load:.4g} F) is on "
+                              f"or outside the grid of {library_path}, so the fit has seen it; "
+                              f"regenerate the point list")
         value = table.at(input_net_transition=slew, total_output_net_capacitance=load)
-        rows.append(TableWorst(cell_name, table_name, timing.related_pin, slew, load, float(value),
-                               float(entry[field])))
-    return worst_of(rows)
+        try:
+            simulated = float(entry[field])
+        except (KeyError, TypeError, ValueError) as error:
+            raise UnseenError(f"garbled unseen results {results_path}: {cell_name} {table_name}: {error}") from None
+        rows.append(TableWorst(cell_name, table_name, timing.related_pin, slew, load, float(value), simulated))
+    return worst_of(rows, points_path)
 
 
 def report(rows: list[TableWorst]) -> str:

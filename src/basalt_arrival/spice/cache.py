@@ -65,5 +65,9 @@ def store(key: str, deck_name: str, values: dict[str, float]) -> None:
     final = entry_path(key)
     final.parent.mkdir(parents=True, exist_ok=True)
     temporary = final.with_name(f".{key}.{os.getpid()}.{threading.get_ident()}.tmp")
-    temporary.write_text(json.dumps({"key": key, "deck": deck_name, "values": values}, sort_keys=True))
-    os.replace(temporary, final)
+    try:
+        temporary.write_text(json.dumps({"key": key, "deck": deck_name, "values": values}, sort_keys=True))
+        os.replace(temporary, final)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise

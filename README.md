@@ -13,7 +13,35 @@ make test    # unit tests, a fresh characterisation, signoff run, the own gates,
 
 `make test` prints the wall time of each step and fails if any step fails. CI runs `.ci/run`, which checks the machine tools, installs the Python packages into `.venv` and runs `make test`.
 
-After a change that moves the tables, `make update-lib` copies the fresh build over the committed library, which sign-off's `rebuilt` check compares with every new build. When a grid changes, `make unseen-points` draws the unseen points again from the committed library. `scripts/bench_characterise.py` prints the wall time of a characterisation from an empty and from a full cache.
+The steps are subcommands of `basalt-arrival` (in `.venv/bin`), and `basalt-arrival COMMAND --help` lists each one's options with their defaults.
+
+| subcommand | does |
+|---|---|
+| `characterise --corner C --cells ...` | characterises the cells at one corner and writes the corner's Liberty |
+| `unseen-gate` | worst error of every table at the committed unseen points, against 5% or 2 ps |
+| `capacitance-check` | pin capacitance against its second definition, within 10% |
+| `max-capacitance-check` | output slew at `max_capacitance` and the fastest input, from the written tables |
+| `pending-check` | prints the pending list and fails if an accuracy check stands on it |
+| `report --corner C` | writes the characterisation report of the last build and sign-off run to `doc/reports/characterisation_C.md` |
+| `unseen-points` | draws the unseen points again from a library's grids |
+
+`characterise` must be given every cell of the corner's library. A run on fewer cells refuses to write over a library that holds more, and names the cells it would drop, so to build a subset give another `--out` or remove the old file first. After a change that moves the tables, `make update-lib` copies the fresh build over the committed library, which sign-off's `rebuilt` check compares with every new build. When a grid changes, `make unseen-points` draws the unseen points again from the committed library. `scripts/bench_characterise.py` prints the wall time of a characterisation from an empty and from a full cache.
+
+## Outputs, time and disk
+
+Everything a run writes goes to `build/`, apart from the virtual environment.
+
+| path | written by | contents |
+|---|---|---|
+| `.venv/` | `make install` | the package and its Python dependencies, about 340 MB |
+| `build/extracted/CELL.spice` | `signoff extract` | the cells' netlists extracted from the kit's layouts |
+| `build/lib/basalt_lpflow__CORNER.lib` | `characterise` | the fresh Liberty, which sign-off judges |
+| `build/characterise/CORNER/` | `characterise` | `summary.json` (command, capacitances, grids) and `unseen.json` (the simulated unseen points) |
+| `build/characterise/run/workerN/` | `characterise` | each worker's decks and ngspice output, a few MB |
+| `build/cache/` | `characterise` | one small JSON file a deck, keyed by the deck's hash, under 1 MB |
+| `build/signoff/basalt/` | `signoff run` | sign-off's `report.json` and each tool's script and log |
+
+`--out` moves the Liberty and `--work` the summary and the run folders. `$BASALT_RUN` moves the run folders when `--work` is not given, and `$BASALT_CACHE` moves the cache. On this 8-core machine a characterisation at tt took 52 s from an empty cache and about 2 s from a full one (run of 2026-12-19), and `make test` as a whole took about TIME_TEST. CI on 2 cores took about two and a half minutes. A run stopped with Ctrl-C kills its ngspice processes, writes nothing and exits with 130.
 
 ## Sign-off
 
@@ -31,7 +59,7 @@ The project's sign-off is the machine's `signoff` command, configured in `signof
 | sky130A at `$PDK_ROOT` | layouts, device models (`libs.tech/combined`), LEF |
 | Python 3.11 or newer | the package, with `liberty-parser`, `numpy`, `scipy`, `tqdm` and `pytest` from PyPI, pinned in `pyproject.toml` |
 
-Every Python package the plan names for this part is served by PyPI here, so no substitute was needed.
+Every Python package this part uses is served by PyPI here, so no substitute was needed.
 
 ## Layout
 
@@ -46,4 +74,4 @@ Every Python package the plan names for this part is served by PyPI here, so no 
 | `tests/` | unit tests; `tests/cases/` holds inputs the project writes |
 | `doc/` | method notes, the design review table, reports |
 
-Bulk output goes to `build/`: the extracted netlists, run folders, the deck cache (`build/cache/`, or `$BASALT_CACHE`) and the fresh library.
+Bulk output goes to `build/` and is never committed. The project's own design is set out in Design of basalt-arrival, and the characterisation method in Characterisation.

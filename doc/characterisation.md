@@ -14,7 +14,7 @@ Decks are rendered from the templates in `decks/` with Python's `string.Template
 
 A deck holds at most 24 points, so that the grid of one arc spreads over the workers. The input is a straight ramp from rail to rail over `slew / 0.6`. Delay runs from the input's 50% crossing to the output's, and slew is the time between 20% and 80% of the rail, divided by `slew_derate_from_library` (1.0). Supplies, thresholds and levels are those of the pin's `related_power_pin`, which is KAPWR for the two cells built so far. KAPWR has its own source. VPWR is held at the rail as well, although the cells have no transistor on it.
 
-The transient step is held to a twenty-fifth of the expected output edge, because `meas` interpolates crossings linearly between time points. The expected edge is the output slew at the fastest input, taken from the coarse load sweep that finds `max_capacitance`, or 2% of the input ramp if that is longer. At four times finer steps the delays and slews of both cells moved by 0.32% at most, at the grid's corners and at one middle point (`scripts/step_convergence.py`, run of 2026-12-19).
+The transient step is held to a twenty-fifth of the expected output edge, because `meas` interpolates crossings linearly between time points. The expected edge is the output slew at the fastest input, taken from the coarse load sweep that finds `max_capacitance`, or 2% of the input ramp if that is longer. At four times finer steps the delays and slews of both cells moved by 0.32% at most, at the grid's corners and at one middle point (`scripts/step_convergence.py`, run of 2026-12-19, whose output is kept beside the script in `scripts/step_convergence.txt`).
 
 ## Grid
 
@@ -30,8 +30,14 @@ The second definition drives the pin through a resistor from a step and integrat
 
 ## Jobs and cache
 
-Decks run on a `concurrent.futures` thread pool with one worker a core. Each worker has its own run folder under `build/run/` and starts ngspice with `OMP_NUM_THREADS=1`, and every deck sets `num_threads=1`. Results are cached in `build/cache/` (or `$BASALT_CACHE`) under the SHA-256 of the rendered deck, of every file it includes (followed through nested includes) and of the ngspice version line. An entry is written to a temporary name and renamed. A run that exits non-zero, prints an ngspice error, or leaves a measurement missing raises an error that names the deck, and nothing is cached for it. A garbled cache entry is an error too, never a rerun in disguise.
+Decks run on a `concurrent.futures` thread pool with one worker a core. Each worker has its own run folder under the characterise command's work folder (`build/characterise/run/` by default, and `--work`, or else `$BASALT_RUN`, moves it). Workers start ngspice with `OMP_NUM_THREADS=1`, and every deck sets `num_threads=1`. Results are cached in `build/cache/` (or `$BASALT_CACHE`) under the SHA-256 of the rendered deck, of every file it includes (followed through nested includes) and of the ngspice version line. An entry is written to a temporary name and renamed. A run that exits non-zero, prints an ngspice error, or leaves a measurement missing raises an error that names the deck, and nothing is cached for it. A garbled cache entry is an error too, never a rerun in disguise.
 
 ## Unseen points
 
 `tests/cases/unseen/tt_025C_1v80.json` holds 20 points a table, drawn log-uniformly inside each grid with seed 20261219 and kept clear of every grid line by 1% of the interval. `make unseen-points` writes it from the committed library, and it is redrawn only when a grid changes. The points run in the grid decks of the first round. The gate (`basalt-arrival unseen-gate`) prints the worst error of each delay and slew table and fails when one is over 5% or 2 ps, whichever is larger. It also fails when a point is missing, was not simulated, or lies on or outside the grid.
+
+## Kit median
+
+The Sign-off section of the characterisation report quotes sign-off's `reference` check. In the sign-off run of 2026-12-19 (commit 5b2dfb7) it reads "Kit median, tt_025C_1v80/extracted: 4.5519 % (at most 10), the median of 620 entries", and names clkinvkapwr_8 as the cell furthest from the kit's tables, at 6.78%. As `signoff help models` and `signoff help limits` describe the check, it takes the delays and slews of our Liberty and sets each against the kit's own table of the same cell, arc and corner. Every such pair is one entry, and the figure is the median of their errors over all cells of the corner. The check covers kit cells at the corners the kit ships (`signoff help checks`). The 10% limit is the specification's, for netlists extracted with parasitics as ours are (sign-off's `reference_extracted_pct`). Plain netlists would be held to 25%. The help pages do not say at which slews and loads the entries are taken. We have not read sign-off's per-entry list (`models/reference.CORNER.csv` in its output folder), so the 620 entries are not broken down here.
+
+The median is mostly the kit's own offset, not an error of ours. Our tables follow ngspice on the extracted netlists, and the kit's tables are slower than ngspice on those netlists, by about 5.5% at tt_025C_1v80, 8% at ff_n40C_1v95 and 14% at ss_100C_1v60 (Design review, row 1.6). So our delays and slews sit below the kit's. Looked up at the kit's own 7 by 7 points, the library of commit 5b2dfb7 is below the kit at most of them, and clkbufkapwr_2's `cell_fall` is the exception, lying above the kit at most points. At tt the offset leaves room under the limit, but at ss it alone is larger than 10%. That is why each corner is measured for all five cells before it is built, and a corner that misses is left out and listed rather than the gate eased.

@@ -1,0 +1,145 @@
+# Design of basalt-arrival
+
+basalt-arrival is a static delay calculator, written in Python, for sky130 paths through the lpflow isolation and keep-alive cells, together with its own transistor-level reference. The calculator reads a structural Verilog netlist, SDC, SPEF and Liberty, times each path with our own wire models, and writes a report in the layout of OpenSTA's `report_checks` and an SDF file. The reference extracts the kit's cell layouts, characterises the five lpflow cells in ngspice into our own Liberty, and simulates whole stages and paths. Each figure the calculator prints can then be held against ngspice and against OpenSTA on the same inputs. What PDK maintainers get from us is a table of measured errors, with histograms, per cell, arc, corner and class of wire.
+
+Only part of the reference is built so far. It characterises `sky130_fd_sc_hd__lpflow_clkinvkapwr_8` and `sky130_fd_sc_hd__lpflow_clkbufkapwr_2` at tt_025C_1v80, and sign-off judges that library in CI. Each section below says which of its parts exist. Every planned part has a row on the pending list (`signoff/pending`), and the section that describes it gives the row's key. Effective capacitance on the reduced pi and crosstalk delay belong to the next release (`next:effective_capacitance`, `next:crosstalk`).
+
+## Data flow
+
+```
+Verilog, SDC, SPEF ──> design readers ──> timing graph ──> forward pass ──> paths ──┬──> report and JSON
+Liberty (kit's or ours) ──────────────────────┘               ▲                     └──> SDF ──> OpenSTA, Icarus
+wire models (Elmore, two-pole, reduced pi) ───────────────────┘
+
+kit layout ──> signoff extract ──> deck templates ──> job pool, cache, ngspice ──┬──> our Liberty ──> signoff run
+                                                                                 └──> stage and path references
+references, calculator JSON, OpenSTA ──> comparisons ──> error tables and histograms
+```
+
+The calculator never starts ngspice, and the reference sees the calculator only through its JSON report, so the two are independent and can disagree. Today the lower chain runs from extraction to our Liberty and sign-off. The upper chain and the comparisons are not built.
+
+## Layout
+
+| folder | contents | state |
+|---|---|---|
+| `src/basalt_arrival/liberty/` | Liberty reader (on `liberty-parser`), tables and interpolation, writer | built |
+| `src/basalt_arrival/spice/` | corner model lines, deck rendering, ngspice runner, deck cache | built |
+| `src/basalt_arrival/characterise/` | cell set-up, decks, grid refinement, max_capacitance, pin capacitance, unseen-point gate, library assembly, report | built for the two KAPWR cells |
+| `src/basalt_arrival/design/` | Verilog (through `pyslang`), SDC (in Python's Tcl interpreter), SPEF reader and writer | planned |
+| `src/basalt_arrival/timing/`, `sdf.py` | timing graph, forward pass, trace-back, reports, SDF writer | planned |
+| `src/basalt_arrival/wire/` | RC trees, Elmore, two-pole match, reduced pi | planned |
+| `src/basalt_arrival/reference/` | stage and path decks, OpenSTA runs, comparisons, histograms (`matplotlib`) | planned |
+| `decks/` | SPICE deck templates | arcs and pin capacitance built |
+| `tcl/`, `verilog/` | OpenSTA and Yosys scripts, one Verilog view a cell with a `specify` block | planned |
+| `lib/` | committed Liberty, one file a corner | tt_025C_1v80 only |
+| `signoff/` | sign-off configuration, copy of the locked limits, pending list | built |
+| `tests/` | pytest tests, `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted patches | unit tests and own cases built |
+| `scripts/` | the test command, the step-size convergence run, the characterisation benchmark | built |
+| `doc/` | this document, method notes, the design review, reports in `doc/reports/` | |
+
+Bulk output goes to `build/` and is never committed. It holds the extracted netlists, the characterisation work folder with the run folders, the deck cache, the fresh library and the sign-off output.
+
+## Cells and corners
+
+| cell | function | arcs | output rail | state |
+|---|---|---|---|---|
+| `lpflow_clkinvkapwr_8` | `Y = !A` | A→Y negative unate | KAPWR | built at tt |
+| `lpflow_clkbufkapwr_2` | `X = A` | A→X positive unate | KAPWR | built at tt |
+| `lpflow_isobufsrc_4` | `X = A & !SLEEP` | A→X positive, SLEEP→X negative unate | VPWR | planned |
+| `lpflow_inputiso0n_1` | `X = A & SLEEP_B` | A→X and SLEEP_B→X positive unate | VPWR | planned |
+| `lpflow_inputisolatch_1` | latch on D, enabled by SLEEP_B | D→Q, SLEEP_B→Q, setup and hold of D, pulse width of SLEEP_B | VPWR | planned |
+
+Our Liberty keeps the kit's full cell names (prefix `sky130_fd_sc_hd__`), so that tables can be compared with the kit's cell by cell. The KAPWR cells have no transistor on VPWR. They get `pg_pin (KAPWR)` of type `backup_power`, `related_power_pin : "KAPWR"` on their signal pins and a `voltage_map` entry. The corners are tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, as the locked limits file gives them. Device models are the kit's `libs.tech/combined` set with the corner's section. The `libs.tech/ngspice` models are not used.
+
+## Characterisation
+
+The netlists are the kit's layouts extracted by `signoff extract signoff/basalt.toml` into `build/extracted/`, with capacitance only. Sign-off simulates the same netlists, and plain netlists differ from them by more than the arcs check allows. Decks carry the lines of the corner's model section directly, because loading through `.lib sky130.lib.spice tt` costs seconds a process. Templates in `decks/` are filled with `string.Template`. An arc deck covers one cell, arc and input edge and sweeps up to 24 points with `alterparam`, `reset`, `tran` and `meas`, so the models load once a deck.
+
+Delay runs from the input's 50% crossing to the output's. Slew is the 20% to 80% time divided by `slew_derate_from_library`, and the input is a straight ramp over `slew / 0.6`. Thresholds and levels follow each pin's `related_power_pin`, and KAPWR has its own source. Each arc starts on an 8 by 8 grid, log-spaced from 5 ps to 1.5 ns and from 0.5 fF to `max_capacitance`, the load at which the slower output edge reaches 1.5 ns at the fastest input. Up to three rounds of refinement then split every interval whose midpoint misses by more than half the bound (2.5% or 1 ps). Twenty committed unseen points a table, in `tests/cases/unseen/`, run in the same decks. Pin capacitance is the charge over the swing, checked against a second definition. The method is set out in Characterisation (sections Decks, Grid and Pin capacitance).
+
+Still to come are the latch's setup, hold and pulse width (bisection, 14 steps over ±2 ns, refined and checked at unseen points like delay tables), leakage states with `.nodeset` on the latch's storage node, internal energy, and receiver capacitances (`liberty:power_leakage`). One gmin is set in `[spice] options` of the sign-off configuration, and the deck renderer reads it from there. It is 1e-12 today. At that value most of a leakage figure is gmin current (Design review, row 1.8), so it will move to 1e-15 with the leakage tables, and each leakage state will also be taken at a thousandth of it and held within 1%.
+
+Each corner is measured for all five cells before it is built, because the kit's tables are slower than ngspice on the extracted netlists, by a median of 13.7% at ss_100C_1v60 (Design review, row 1.6). A corner that misses the kit median is left out, with its `lib` dropped, and listed as `basalt:liberty:CORNER/present` with its median. The gate is not eased and `unlike_kit` is not set. A cell that misses is listed the same way under its own name. The library is written to `build/lib/basalt_lpflow__CORNER.lib` and committed as `lib/basalt_lpflow__CORNER.lib`. After a sign-off run, `basalt-arrival report` writes the characterisation report to `doc/reports/characterisation_CORNER.md` (for example `characterisation_tt_025C_1v80.md`), with the grids, the unseen-point and capacitance results and sign-off's figures, and it names the run, commit and tool versions that made them.
+
+## Job pool and cache
+
+Decks run on a `concurrent.futures` thread pool with one worker a core, and the executor is passed in so that a cluster's executor can take its place. Each worker has its own run folder under the characterise command's work folder (`build/characterise/run/` by default). `--work` on the command line, or else `$BASALT_RUN`, moves it. ngspice runs with `OMP_NUM_THREADS=1` and `num_threads=1`. Limits are counts (points a deck, refinement rounds, bisection steps), never seconds.
+
+The cache lives in `build/cache/`, or in `$BASALT_CACHE`. Its key is the SHA-256 of the rendered deck, of every file the deck includes (followed through nested includes) and of the ngspice version line. An entry is a small JSON file, written to a temporary name and renamed. A deck that exits non-zero, prints an ngspice error or leaves a measurement missing raises an error naming the deck, and nothing is cached for it. A garbled entry is an error too.
+
+## Timing graph and forward pass
+
+None of this is built yet (`reader:verilog`, `reader:sdc`, `reader:spef`, `timing:graph`, `timing:liberty_arcs`, `timing:latch`, `timing:through_lost_merge`). It will be run as `basalt-arrival time`, and bare nets as `basalt-arrival wire`. The Verilog reader will use `pyslang`, and SDC will run as Tcl in Python's own interpreter with the SDC commands registered as procedures, so any other command stops the run with its line. The Liberty side exists. The reader keeps units, thresholds, `slew_derate_from_library`, `voltage_map`, operating conditions, templates, pg_pins, pins and timing groups, all in SI units. A table's axes are matched to its template's variables by name, because a library may put the load first. Lookup is bilinear inside the grid and linear from the last two points outside it, as in OpenSTA. Each pin's thresholds are fractions of the voltage of its `related_power_pin`.
+
+Pins and ports are the nodes. Cell arcs and net connections from driver to load are the edges, and setup and hold arcs are checks held at their endpoint. The graph is levelised once, and a combinational loop is an error that names its pins. For each pin, edge and analysis the forward pass keeps an arrival, a slew and the edge that set the arrival. Max keeps the latest arrival and the largest slew, min the earliest and the smallest. Slews travel over the whole graph whether or not an arrival comes with them, so a port with `set_input_transition` and no input delay still sets slews downstream, as in OpenSTA. A path-based mode re-times one traced path with only its own slews, which is what a path deck simulates. Trace-back takes `-from`, `-through` and `-to`. For `-from` and `-through` a second arrival pass runs over the paths through the named pins, using the merged slews already stored, because the stored edge at a merge may come from another input (Design review, row 2.2).
+
+The latch follows OpenSTA 3.1.0. D→Q carries max arrivals only. With `set_case_analysis 1` on SLEEP_B max analysis passes D→Q and min analysis finds no path, and 0 cuts the latch. In graph-based mode the slew at Q comes from the enable arc at the enable's slew (zero when held), while the path-based mode keeps the D→Q slew. With a clock on SLEEP_B, max passes D→Q while the latch is open and min launches Q from SLEEP_B. Time borrowing is not modelled, so clocked cases have D before the opening edge and set-ups that would borrow are listed as a class. Any other SLEEP_B cuts the path, and the report says so.
+
+A cell arc is looked up at its input slew and at the total capacitance of the reduced pi. Each stage carries a shielding figure, `R·C2` of the pi over the driver's output transition. The transition is used rather than the delay because table delays can be near zero or negative at the ff corner. Stages above a limit chosen from measured stage errors are marked, kept out of the gates and listed with their error until effective capacitance lands. The gated stages and paths are committed by name, and CI fails when one leaves the class (Design review, row 2.1). Lookups off the grid, above `max_capacitance` or above `max_transition` are printed by pin. Our input pins will carry Liberty's receiver model (`receiver_capacitance1` and `2`, rise and fall), and the wire model loads a receiver with the first value until it crosses its delay threshold and with the second after.
+
+## Wire models
+
+A net is an RC tree from a SPEF `*D_NET` or from our wire description in `tests/cases/`, where a segment keeps its capacitance distributed. A net that is not one connected tree is rejected with its name and nodes. Coupling capacitance is grounded at full value, and crosstalk is left to the next release. None of the models is built yet (`wire:elmore`, `wire:two_pole`, `wire:reduced_pi`).
+
+The Elmore delay uses the segment form. One pass from the leaves sums the capacitance beyond each node, side branches included, and one pass from the driver adds `R × (C_own / 2 + C_beyond)` for each segment. A side branch therefore counts as its whole capacitance lumped where it leaves the path. In the worked tree (0.19 Ω/µm and 0.1 fF/µm, X 2000 µm from the driver, branches of 3000 µm to B and 4000 µm to C, 100 fF at B and at C) this gives 522.5 ps to B and 608 ps to C. The two-pole match takes the moments from the same passes, fits two poles per load, and convolves the driver's saturated ramp with the step response to find the crossings. A plain Padé fit can put a pole in the right half plane near the driver, so each load gets a fit that is stable on RC trees, and every fallback is counted and printed by net. Random trees are reported as a score with their misses listed, and the gates hold on the supported stages. The reduced pi comes from the first three admittance moments (O'Brien and Savarino), and ngspice checks the driver into the pi against the driver into the full tree.
+
+## SDF and Verilog views
+
+Planned (`sdf:opensta`, `sdf:icarus`, `verilog:views`). The writer emits SDF 3.0 with `(TIMESCALE 1ns)`, an IOPATH a cell arc as `min:max:max` triples, an INTERCONNECT a driver and load, and SETUP, HOLD and WIDTH checks for the latch. Delays are written underated, because OpenSTA applies the SDC's derate itself. OpenSTA reads the file with `read_sdf` and no warning, and its arrivals must equal the sums of the written values. Icarus compiles each path twice, with `-gspecify -ginterconnect` and `-Tmin` or `-Tmax`, with views and testbench at `1ns/1fs`. Its arrivals must equal the written sums to half a digit per entry. A playback that equals an unannotated run, or a `vvp` log with an SDF message, fails. Icarus clips negative delays to zero, so such arcs are kept out of the playback and listed.
+
+## Stage and path references
+
+Planned (`reference:stages`, `reference:paths`, `reference:wire_slew`, `reference:gated_set`, `compare:opensta`, `report:histograms`). A stage deck holds the driver, the net's RC from SPEF, and each receiver's extracted netlist loaded by its own net. Its input ramp has the slew the calculator puts there, and side inputs sit at non-controlling levels. A path deck chains the stages from startpoint to endpoint. Crossings are measured at each pin's own rail thresholds, and the 20% to 80% wire slew at each load. Path-based figures are compared with ngspice, and graph-based ones with OpenSTA running `report_dcalc` and `report_checks` under `lumped_cap`, `dmp_ceff_elmore`, `dmp_ceff_two_pole` and `arnoldi`. From OpenSTA, arrivals are read at the points of `find_timing_paths`, and slews from pin properties except at sequential clock pins, which take the clock transition from `report_checks -digits 6`. The scripts call `report_wns` first because OpenSTA 3.1.0 crashes on pin properties read before timing is updated. Errors go into tables and PNG histograms.
+
+## Case set
+
+| case | what it shows |
+|---|---|
+| `worked_tree` | Elmore 522.5 ps to B and 608 ps to C, from the wire description and from its SPEF |
+| `nets`, `stages`, `paths` | fixed nets on li1, met1, met2 and met3, every driver into them at tt, and paths of 3 to 8 stages |
+| `slew_merge` | a heavily loaded side input on SLEEP slows the reported path through A, as in OpenSTA, while ngspice and the path-based figure do not, and a variant in which SLEEP arrives after A still reports the path through A |
+| `timing_graph_lesson` | the lesson's two netlists, with en carrying a transition and no input delay (0.4497 ns at ffc/D) |
+
+All cases are planned and live in `tests/cases/` (`case:worked_tree`, `case:slew_merge`, `case:timing_graph_lesson`).
+
+## Accuracy gates
+
+| figure | bound | judged by | state |
+|---|---|---|---|
+| median of our delays and slews against the kit's tables, per corner | 10% | sign-off `reference` | runs at tt |
+| our tables against fresh ngspice at and between grid points | 5% or 2 ps | sign-off `arcs` | runs at tt |
+| worst error at the committed unseen points, per table | 5% or 2 ps | `unseen-gate` | runs at tt |
+| pin capacitance against its second definition | 10% | `capacitance-check` | runs at tt |
+| output slew at `max_capacitance` and the fastest input | 2% of 1.5 ns | `max-capacitance-check` | runs at tt |
+| setup, hold and pulse width at unseen points | 5% or 2 ps | own check | planned |
+| leakage and energy against a second simulation at one point | 10% | own check | planned |
+| wire delay per stage, supported class | 2 ps | own check | planned |
+| wire slew per load, supported class | 5% or 2 ps | own check | planned |
+| whole paths, path-based, against ngspice | 10% worst | own check | planned |
+| calculator against OpenSTA `lumped_cap`, no wires | 0.5 ps | own test | planned |
+| graph-based paths against OpenSTA, kit Liberty against ngspice | reported with histograms | comparison | planned |
+
+The 10% kit median, the 5% or 2 ps bound at unseen points and the 10% bound over whole paths are the specification's. The other bounds are ours. A wider bound for a class of arcs needs a measured reason and is one figure for the class, at most twice the bound. An accuracy gate never stands on the pending list, and `pending-check` fails CI when one does. A cell, arc, corner or class that misses is left out and listed by name with its error.
+
+## Sign-off and CI
+
+Sign-off is the machine's `signoff` command. `signoff/basalt.toml` includes `signoff/basalt.limits.toml`, an exact copy of the locked file with the kind, kit, corners, cells and `parasitics = "c"`. Our file adds each built corner's `lib`, the `[[rebuilt]]` pair that compares the committed library with the fresh one, and the `[spice]` options. The Verilog views and the `[[fault]]` entries come later. While the pending list has rows the best verdict is SIGNOFF OPEN.
+
+CI checks the machine tools and the kit, installs the Python packages into `.venv`, and runs the test command (`make test`), which runs these steps, prints each one's wall time and fails if any fails.
+
+| step | runs |
+|---|---|
+| pytest | unit tests |
+| extract | `signoff extract` of the built cells |
+| characterise | a fresh library at tt_025C_1v80 |
+| signoff | `signoff run signoff/basalt.toml`, whole |
+| unseen-gate, capacitance, max-capacitance | the own gates on the fresh build |
+| pending | the pending list, failing on an accuracy row |
+
+A clean-clone CI run on 2 cores took 2 min 25 s on 2026-12-19 (Design review, row 1.7). CI must end within 60 minutes. If a measured run comes within half of that, CI characterises a fixed sample of cells and corners.
+
+The three planted faults will be patches in `tests/faults/`, each saying in its first lines that it is a deliberate test bug, and sign-off will apply each to a copy as a `[[fault]]`. Dropping the side-branch capacitance moves B of the worked tree to 332.5 ps (`fault:side_branch_dropped`), and dropping the half weight on a segment's own capacitance moves it to 646 ps (`fault:half_weight_dropped`). Keeping the fastest slew at a merge stops the slew-merge path from slowing (`fault:fastest_slew_at_merge`).
+
+## Errors and bad input
+
+A Liberty file that is missing or cannot be parsed, or that has a non-monotonic index, a ragged or non-numeric table or an unknown template, stops the run with a message that names the file (and the line, for a parse error). So do a missing or garbled configuration, a corner value that is not a number, options without gmin, an unset `PDK_ROOT`, an unknown kit or process section, a missing extracted netlist and an unknown cell, which writes nothing. The planned readers will stop on an unknown cell, pin or net, a net with two drivers, a SPEF net with no driver, a disconnected node, a resistor loop, a negative resistance or capacitance, and an SDC command we do not implement. A net missing from the SPEF is an error unless ideal wires are asked for. Outputs are written to a temporary name and renamed, so an interrupted run leaves no half file.
