@@ -142,7 +142,9 @@ nothing in them was simulated.
        run in a thread pool with one ngspice process a worker and a cache
        keyed by deck hash. A clean-clone CI run limited to 2 cores with
        ``taskset`` took 2 min 25 s in all on 2026-12-19, 91 s of it
-       characterisation, and the test command prints each step's wall time.
+       characterisation, and a later one the same day took 4 min 33 s, 173 s
+       of it characterisation. The test command prints each step's wall
+       time.
        The bisection waits for the latch
        (``basalt:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present``)
        and the stage decks for ``reference:stages``.

@@ -41,7 +41,7 @@ Everything a run writes goes to `build/`, apart from the virtual environment.
 | `build/cache/` | `characterise` | one small JSON file a deck, keyed by the deck's hash, under 1 MB |
 | `build/signoff/basalt/` | `signoff run` | sign-off's `report.json` and each tool's script and log |
 
-`--out` moves the Liberty and `--work` the summary and the run folders. `$BASALT_RUN` moves the run folders when `--work` is not given, and `$BASALT_CACHE` moves the cache. On this 8-core machine a characterisation at tt took 52 s from an empty cache and about 2 s from a full one (run of 2026-12-19), and `make test` as a whole took about TIME_TEST. CI on 2 cores took about two and a half minutes. A run stopped with Ctrl-C kills its ngspice processes, writes nothing and exits with 130.
+`--out` moves the Liberty and `--work` the summary and the run folders. `$BASALT_RUN` moves the run folders when `--work` is not given, and `$BASALT_CACHE` moves the cache. On this 8-core machine a characterisation at tt took 52 s from an empty cache and about 2 s from a full one, and `make test` took 44 s with a full cache. A clean clone held to 2 cores (`taskset -c 0,1`) ran `.ci/run` in 4 min 33 s, 173 s of it characterisation from an empty cache. All three runs are of 2026-12-19. A run stopped with Ctrl-C kills its ngspice processes, writes nothing and exits with 130.
 
 ## Sign-off
 

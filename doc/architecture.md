@@ -136,7 +136,7 @@ CI checks the machine tools and the kit, installs the Python packages into `.ven
 | unseen-gate, capacitance, max-capacitance | the own gates on the fresh build |
 | pending | the pending list, failing on an accuracy row |
 
-A clean-clone CI run on 2 cores took 2 min 25 s on 2026-12-19 (Design review, row 1.7). CI must end within 60 minutes. If a measured run comes within half of that, CI characterises a fixed sample of cells and corners.
+Clean-clone CI runs on 2 cores took 2 min 25 s and 4 min 33 s on 2026-12-19 (Design review, row 1.7). CI must end within 60 minutes. If a measured run comes within half of that, CI characterises a fixed sample of cells and corners.
 
 The three planted faults will be patches in `tests/faults/`, each saying in its first lines that it is a deliberate test bug, and sign-off will apply each to a copy as a `[[fault]]`. Dropping the side-branch capacitance moves B of the worked tree to 332.5 ps (`fault:side_branch_dropped`), and dropping the half weight on a segment's own capacitance moves it to 646 ps (`fault:half_weight_dropped`). Keeping the fastest slew at a merge stops the slew-merge path from slowing (`fault:fastest_slew_at_merge`).
 
