@@ -117,13 +117,9 @@ def _unseen_gate(arguments) -> int:
 
 def _capacitance_check(arguments) -> int:
     from .characterise.checks import capacitance_rows, capacitance_report
+    from .characterise.report import read_json
 
-    path = Path(arguments.summary)
-    try:
-        summary = json.loads(path.read_text()) if path.is_file() else None
-    except ValueError as error:
-        raise BasaltError(f"{path}: garbled summary ({error})") from None
-    rows = capacitance_rows(summary, path)
+    rows = capacitance_rows(read_json(arguments.summary, "characterisation summary"), arguments.summary)
     print(capacitance_report(rows))
     return 0 if all(row.passed for row in rows) else 1
 

@@ -32,7 +32,7 @@ class Settings:
     def corner(self, name: str) -> Corner:
         if name in self.corners:
             return self.corners[name]
-        files = str(self.path)
+        files = str(self.path or SIGNOFF_CONFIG)
         if self.included:
             files += f" or the file it includes, {self.included}"
         raise ConfigError(f"corner {name} is not defined in {files} (corners: {', '.join(self.corners)})")
@@ -48,11 +48,6 @@ def _load_toml(path: Path) -> dict:
         raise ConfigError(f"{path}: {error}") from None
 
 
-def include_path(include: str, root: Path = ROOT) -> Path:
-    """An include as sign-off reads it: relative to the project's root, wherever the file lies."""
-    return Path(include) if Path(include).is_absolute() else root / include
-
-
 def load_settings(path: Path = SIGNOFF_CONFIG) -> Settings:
     """Read the sign-off configuration and the limits file it includes."""
     path = Path(path)
@@ -63,7 +58,8 @@ def load_settings(path: Path = SIGNOFF_CONFIG) -> Settings:
     if include:
         if not isinstance(include, str):
             raise ConfigError(f"{path}: include = {include!r} is not a path")
-        included_path = include_path(include)
+        # relative to the project's root, as sign-off reads it, wherever the file lies
+        included_path = Path(include) if Path(include).is_absolute() else ROOT / include
         if not included_path.is_file():
             raise ConfigError(f"{path}: include {include} not found at {included_path} "
                               f"(include paths are relative to the project's root, {ROOT}, as sign-off reads them)")

@@ -19,7 +19,7 @@ def git_commit() -> str:
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
-def _read_json(path: Path, what: str) -> dict:
+def read_json(path: Path, what: str) -> dict:
     if not path.is_file():
         raise BasaltError(f"{what} missing: {path}")
     try:
@@ -29,7 +29,7 @@ def _read_json(path: Path, what: str) -> dict:
 
 
 def _signoff(report_path: Path) -> dict:
-    report = _read_json(report_path, "sign-off report")
+    report = read_json(report_path, "sign-off report")
     try:
         checks = report["checks"]
         return {"version": report.get("version", "?"), "verdict": report["verdict"],
@@ -41,7 +41,7 @@ def _signoff(report_path: Path) -> dict:
 def write_report(corner: str, library: Path, points: Path, work: Path, signoff_report: Path) -> str:
     rows = judge(library, points, work / corner / "unseen.json")
     summary_path = work / corner / "summary.json"
-    summary = _read_json(summary_path, "characterisation summary")
+    summary = read_json(summary_path, "characterisation summary")
     capacitance = capacitance_rows(summary, summary_path)
     command = summary.get("command")
     if not isinstance(command, str) or f"--corner {corner} " not in command:

@@ -2,12 +2,12 @@ import hashlib
 import json
 import os
 import subprocess
-import threading
 from functools import lru_cache
 from pathlib import Path
 
 from ..config import ROOT
 from ..errors import CacheError, SpiceError
+from ..liberty.writer import write_atomic
 from .models import included_files
 
 
@@ -62,12 +62,4 @@ def lookup(key: str) -> dict[str, float] | None:
 
 
 def store(key: str, deck_name: str, values: dict[str, float]) -> None:
-    final = entry_path(key)
-    final.parent.mkdir(parents=True, exist_ok=True)
-    temporary = final.with_name(f".{key}.{os.getpid()}.{threading.get_ident()}.tmp")
-    try:
-        temporary.write_text(json.dumps({"key": key, "deck": deck_name, "values": values}, sort_keys=True))
-        os.replace(temporary, final)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
+    write_atomic(entry_path(key), json.dumps({"key": key, "deck": deck_name, "values": values}, sort_keys=True))
