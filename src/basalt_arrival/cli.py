@@ -161,6 +161,21 @@ def _report(arguments) -> int:
     return 0
 
 
+def _time(arguments) -> int:
+    from .liberty.writer import write_atomic
+    from .timing.analysis import analyse, load_design
+
+    _count(arguments.paths, "--paths")
+    design = load_design(arguments.liberty, arguments.verilog, arguments.top, arguments.sdc,
+                         arguments.spef, arguments.wire_model)
+    result = analyse(design, arguments.analysis, arguments.from_pin, tuple(arguments.through or ()),
+                     arguments.to_pin, arguments.paths)
+    if arguments.json is not None:
+        write_atomic(arguments.json, json.dumps(result.json(), indent=1))
+    sys.stdout.write(result.report())
+    return 0
+
+
 class _DefaultsShown(argparse.HelpFormatter):
     """Help text with the default, where there is one that the text does not give."""
 
@@ -233,6 +248,26 @@ def build_parser() -> argparse.ArgumentParser:
     pending.add_argument("pending", type=Path, nargs="?", default=ROOT / "signoff" / "pending",
                          help="pending list")
     pending.set_defaults(handler=_pending_check)
+
+    timing = command("time", "time a design and print its worst paths as report_checks does")
+    timing.add_argument("--liberty", type=Path, action="append", required=True, metavar="LIB",
+                        help="Liberty file; give it again for more, the first that holds a cell serves it")
+    timing.add_argument("--verilog", type=Path, required=True, metavar="NETLIST", help="structural Verilog netlist")
+    timing.add_argument("--top", required=True, metavar="MODULE", help="top module")
+    timing.add_argument("--sdc", type=Path, required=True, metavar="CONSTRAINTS", help="SDC file")
+    timing.add_argument("--spef", type=Path, metavar="PARASITICS",
+                        help="SPEF; without it wires are ideal and carry only pin capacitance and set_load")
+    timing.add_argument("--wire-model", default="lumped", choices=("lumped",),
+                        help="wire model; lumped is the total capacitance with no wire delay")
+    timing.add_argument("--analysis", default="max", choices=("max", "min"), help="latest (setup) or earliest (hold)")
+    timing.add_argument("--from", dest="from_pin", metavar="PIN", help="only paths from this startpoint")
+    timing.add_argument("--through", action="append", metavar="PIN",
+                        help="only paths through this pin; give it again for more, in path order")
+    timing.add_argument("--to", dest="to_pin", metavar="PIN", help="only paths to this endpoint")
+    timing.add_argument("--paths", type=int, default=1, metavar="N",
+                        help="worst path to each of up to N endpoints")
+    timing.add_argument("--json", type=Path, metavar="FILE", help="write the paths and every pin's figures, in SI units")
+    timing.set_defaults(handler=_time)
 
     report = command("report", "write the characterisation report of the last build")
     report.add_argument("--corner", default="tt_025C_1v80", help="corner of the build")

@@ -16,3 +16,11 @@ class SpiceError(BasaltError):
 
 class CacheError(BasaltError):
     pass
+
+
+class DesignError(BasaltError):
+    """Bad netlist, constraints or parasitics; the message names file and line."""
+
+
+class TimingError(BasaltError):
+    pass

@@ -110,11 +110,21 @@ class Timing:
     fall_constraint: Table | None = None
 
 
+@dataclass(frozen=True)
+class Sequential:
+    """An ff or latch group: clock is clocked_on or enable, data is next_state or data_in."""
+
+    kind: str
+    clock: str | None
+    data: str | None
+
+
 @dataclass(eq=False)
 class Pin:
     name: str
     direction: str | None = None
     function: str | None = None
+    three_state: str | None = None
     capacitance: float | None = None
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
@@ -138,6 +148,7 @@ class Cell:
     area: float | None = None
     pg_pins: dict[str, PgPin] = field(default_factory=dict)
     pins: dict[str, Pin] = field(default_factory=dict)
+    sequential: Sequential | None = None
 
     def pin(self, name: str) -> Pin:
         try:
@@ -572,6 +583,21 @@ class _Reader:
                 if pin.name in cell.pins:
                     raise self.error(f"{where}, pin {pin.name}", "pin is defined twice")
                 cell.pins[pin.name] = pin
+        sequentials = [
+            Sequential(
+                kind=kind,
+                clock=self.text(seq_group, clock_name, f"{where}, {kind}"),
+                data=self.text(seq_group, data_name, f"{where}, {kind}"),
+            )
+            for kind, clock_name, data_name in (
+                ("ff", "clocked_on", "next_state"),
+                ("latch", "enable", "data_in"),
+            )
+            for seq_group in group.get_groups(kind)
+        ]
+        if len(sequentials) > 1:
+            raise self.error(where, f"cell has {len(sequentials)} ff and latch groups, expected one")
+        cell.sequential = sequentials[0] if sequentials else None
         return cell
 
     def read_pin(self, group: Group, name: str, cell_where: str) -> Pin:
@@ -580,6 +606,7 @@ class _Reader:
             name=name,
             direction=self.text(group, "direction", where),
             function=self.text(group, "function", where),
+            three_state=self.text(group, "three_state", where),
             capacitance=self.capacitance(group, "capacitance", where),
             rise_capacitance=self.capacitance(group, "rise_capacitance", where),
             fall_capacitance=self.capacitance(group, "fall_capacitance", where),

@@ -1,0 +1,103 @@
+"""One timing run: read the design, build the graph, pass forward, trace paths back."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from basalt_arrival.errors import TimingError
+from basalt_arrival.liberty.cache import load_liberty
+from basalt_arrival.timing import graph as graph_module
+from basalt_arrival.timing.arrival import propagate_arrivals, startpoints
+from basalt_arrival.timing.delay import MAX, Delays, compute_delays
+from basalt_arrival.timing.graph import Graph
+from basalt_arrival.timing.library import Libraries
+from basalt_arrival.timing.paths import PathEnd, find_path_ends
+from basalt_arrival.timing.report import format_report, to_json
+
+WIRE_MODELS = ("lumped",)
+
+
+@dataclass(eq=False)
+class Design:
+    graph: Graph
+    constraints: object
+    parasitics: object | None
+    delays: Delays
+
+
+@dataclass(eq=False)
+class Result:
+    design: Design
+    analysis: str
+    paths: list[PathEnd]
+    arrivals: dict
+    notes: list[str] = field(default_factory=list)
+
+    def report(self, digits: int = 4) -> str:
+        text = format_report(self.design.graph, self.design.constraints.clocks, self.paths, digits)
+        if self.notes:
+            text += "\n".join(self.notes) + "\n"
+        return text
+
+    def json(self) -> dict:
+        data = to_json(self.design.graph, self.design.delays, self.arrivals, self.paths, self.analysis)
+        data["notes"] = self.notes
+        return data
+
+
+def load_design(liberties, verilog, top, sdc, spef=None, wire_model="lumped") -> Design:
+    from basalt_arrival.design.sdc import read_sdc
+    from basalt_arrival.design.spef import read_spef
+    from basalt_arrival.design.verilog import read_verilog
+
+    if wire_model not in WIRE_MODELS:
+        raise TimingError(f"wire model {wire_model} is not built; choose one of {', '.join(WIRE_MODELS)}")
+    libraries = Libraries([load_liberty(path) for path in liberties])
+    cells = libraries.pin_directions()
+    netlist = read_verilog(Path(verilog), top, cells)
+    first = libraries.first
+    constraints = read_sdc(
+        Path(sdc), netlist, cells,
+        time_unit=first.units.time,
+        capacitance_unit=first.units.capacitance or 1e-12,
+    )
+    parasitics = read_spef(Path(spef), netlist) if spef is not None else None
+
+    graph = graph_module.build_graph(netlist, libraries)
+    graph_module.propagate_constants(graph, constraints.case_analysis)
+    graph_module.trace_clocks(graph, {name: clock.sources for name, clock in constraints.clocks.items()})
+    graph_module.cut_open_latches(graph)
+    delays = compute_delays(graph, constraints, parasitics)
+    return Design(graph, constraints, parasitics, delays)
+
+
+def analyse(
+    design: Design,
+    analysis: str = MAX,
+    from_pin: str | None = None,
+    throughs: tuple[str, ...] = (),
+    to_pin: str | None = None,
+    paths: int = 1,
+) -> Result:
+    graph = design.graph
+    notes = []
+    start = graph.pin(from_pin) if from_pin is not None else None
+    if start is not None and start not in startpoints(graph, design.delays, design.constraints):
+        # as OpenSTA: no paths, said plainly
+        notes.append(f"Warning: --from {from_pin} is not a startpoint (an input port with an input delay or a clock pin)")
+        return Result(design, analysis, [], {analysis: propagate_arrivals(graph, design.delays, design.constraints, analysis)}, notes)
+    through_pins = tuple(graph.pin(name) for name in throughs)
+    end = graph.pin(to_pin) if to_pin is not None else None
+
+    # full pass for the pin arrivals, restricted pass for the paths asked for
+    full = propagate_arrivals(graph, design.delays, design.constraints, analysis)
+    if start is None and not through_pins:
+        restricted = full
+    else:
+        restricted = propagate_arrivals(graph, design.delays, design.constraints, analysis, start, through_pins)
+    ends = find_path_ends(graph, design.delays, restricted, design.constraints, analysis, len(through_pins), end)
+
+    notes += [f"Warning: latch {name} cut: its enable is neither constant nor clocked" for name in graph.cut_latches]
+    notes += [f"Warning: {lookup.pin}: {lookup.what}" for lookup in design.delays.lookups]
+    return Result(design, analysis, ends[:paths], {analysis: full}, notes)

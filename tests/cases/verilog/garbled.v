@@ -1,0 +1,4 @@
+module garbled (a, y);
+  input a;
+  output ÿþy;
+endmodule
