@@ -4,9 +4,9 @@ BIN := $(VENV)/bin
 CORNER := tt_025C_1v80
 CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_8 sky130_fd_sc_hd__lpflow_clkbufkapwr_2
 
-.PHONY: run test install extract lib gates signoff update-lib unseen-points clean
+.PHONY: run test install extract lib gates lesson signoff update-lib unseen-points clean
 
-run: install lib gates
+run: install lib gates lesson
 
 test: install
 	bash scripts/check.sh
@@ -29,6 +29,15 @@ gates:
 	    --points tests/cases/unseen/$(CORNER).json --results build/characterise/$(CORNER)/unseen.json
 	$(BIN)/basalt-arrival capacitance-check --summary build/characterise/$(CORNER)/summary.json
 	$(BIN)/basalt-arrival max-capacitance-check --library build/lib/basalt_lpflow__$(CORNER).lib
+
+# the timing-graph lesson's hook, timed on the kit's tables, then beside OpenSTA and the lesson
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+LESSON := tests/cases/timing_graph_lesson
+
+lesson: install
+	$(BIN)/basalt-arrival time --liberty $(KIT_LIB) --verilog $(LESSON)/hook_inv_1_32.v --top hook \
+	    --sdc $(LESSON)/constraints.sdc --through g/A --to ffc/D
+	$(BIN)/python scripts/lesson_case.py
 
 signoff:
 	signoff run signoff/basalt.toml

@@ -133,7 +133,7 @@ def test_kapwr_driver_crosses_at_the_receiver_threshold():
     # kbuf on KAPWR (1.5 V) into buf on VPWR (1.8 V)
     design = netlist({"a": "input", "y": "output"}, [
         ("k", "kbuf", {"A": "a", "X": "n"}),
-        ("b1", "buf", {"A": "n", "X": "y"}),
+        ("b1", "buffer", {"A": "n", "X": "y"}),
     ])
     constraints = Constraints(
         clocks={"clk": clock(sources=())},
@@ -174,3 +174,38 @@ def test_off_grid_and_over_limit_lookups_are_listed_by_pin():
     found = [(lookup.pin, lookup.what) for lookup in delays.lookups]
     assert ("g/Y", "total_output_net_capacitance 25.00 fF off the grid 0.00 fF to 10.00 fF (nand2 A->Y, nand2 B->Y)") in found
     assert ("g/Y", "load 25.00 fF above max_capacitance 20.00 fF") in found
+
+
+def test_three_state_enable_arc_times_the_output():
+    # Z rises from EN at 0.2 + 0.2 s + 10 c: s 0.5, c 0.005 gives 0.35; from A at 0.1 + 0.1 + 0.05 = 0.25
+    design = netlist({"a": "input", "en": "input", "z": "output"}, [("t", "tbuf", {"A": "a", "EN": "en", "Z": "z"})])
+    constraints = Constraints(
+        clocks={"clk": clock(sources=())},
+        input_delays={"a": [input_delay("a", 0.0)], "en": [input_delay("en", 0.0)]},
+        input_transitions={"a": both(0.5 * NS), "en": both(0.5 * NS)},
+        port_loads={"z": {"min": 0.005 * PF, "max": 0.005 * PF}},
+    )
+    graph, delays = timed(design, constraints)
+    z = graph.pin("t/Z")
+    late = propagate_arrivals(graph, delays, constraints, "max")[z]["rise"]
+    early = propagate_arrivals(graph, delays, constraints, "min")[z]["rise"]
+    assert [entry.time for entry in late.values()] == [pytest.approx(0.35 * NS)]
+    assert [entry.time for entry in early.values()] == [pytest.approx(0.25 * NS)]
+
+
+# xorgate A to X: when !B positive unate, delay 0.1 + 0.2 s + 10 c; when B negative unate, 0.3 + 0.2 s + 10 c
+@pytest.mark.parametrize("b_value, out_edge, delay", [("0", "rise", 0.1 + 0.02), ("1", "fall", 0.3 + 0.02)])
+def test_when_condition_under_a_constant_side_input(b_value, out_edge, delay):
+    # a rises with a 0.1 ns slew at 0; X unloaded
+    design = netlist({"a": "input", "b": "input", "x": "output"}, [("g", "xorgate", {"A": "a", "B": "b", "X": "x"})])
+    constraints = Constraints(
+        clocks={"clk": clock(sources=())},
+        input_delays={"a": [PortDelay("a", "clk", False, {("rise", "max"): 0.0}, None)]},
+        input_transitions={"a": both(0.1 * NS)},
+        case_analysis={"b": b_value},
+    )
+    graph, delays = timed(design, constraints)
+    at_x = propagate_arrivals(graph, delays, constraints, "max")[graph.pin("g/X")]
+    other = "fall" if out_edge == "rise" else "rise"
+    assert [entry.time for entry in at_x[out_edge].values()] == [pytest.approx(delay * NS)]
+    assert not at_x[other]

@@ -62,5 +62,5 @@ def timed(design: Netlist, constraints: Constraints):
     graph = graph_module.build_graph(design, libraries())
     graph_module.propagate_constants(graph, constraints.case_analysis)
     graph_module.trace_clocks(graph, {name: entry.sources for name, entry in constraints.clocks.items()})
-    graph_module.cut_open_latches(graph)
+    graph_module.apply_latch_rules(graph)
     return graph, compute_delays(graph, constraints)

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import itertools
+from bisect import bisect_right
 from collections.abc import Mapping, Sequence
 from dataclasses import dataclass
 
@@ -42,6 +43,9 @@ class Table:
         object.__setattr__(self, "variables", variables)
         object.__setattr__(self, "indices", indices)
         object.__setattr__(self, "values", values)
+        # plain lists for the two-variable lookup, which timing runs most
+        object.__setattr__(self, "_lists", tuple(index.tolist() for index in indices))
+        object.__setattr__(self, "_rows", values.tolist() if values.ndim == 2 else None)
 
     @classmethod
     def scalar(cls, value: float) -> Table:
@@ -71,6 +75,15 @@ class Table:
             )
         if self.is_scalar:
             return float(self.values)
+        if self._rows is not None and len(self._lists[0]) > 1 and len(self._lists[1]) > 1:
+            first, second = self._lists
+            low_1, weight_1 = _interval(first, float(point[self.variables[0]]))
+            low_2, weight_2 = _interval(second, float(point[self.variables[1]]))
+            row_low, row_high = self._rows[low_1], self._rows[low_1 + 1]
+            return (
+                (1.0 - weight_1) * ((1.0 - weight_2) * row_low[low_2] + weight_2 * row_low[low_2 + 1])
+                + weight_1 * ((1.0 - weight_2) * row_high[low_2] + weight_2 * row_high[low_2 + 1])
+            )
 
         # interval and weight per axis
         axes = []
@@ -101,6 +114,12 @@ class Table:
     def __repr__(self) -> str:
         shape = "x".join(str(index.size) for index in self.indices) or "scalar"
         return f"Table({', '.join(self.variables)}; {shape})"
+
+
+def _interval(index: list[float], x: float) -> tuple[int, float]:
+    lower = bisect_right(index, x) - 1
+    lower = min(max(lower, 0), len(index) - 2)
+    return lower, (x - index[lower]) / (index[lower + 1] - index[lower])
 
 
 def _checked_index(name: str, index: Sequence[float] | np.ndarray) -> np.ndarray:

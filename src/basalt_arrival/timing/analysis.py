@@ -67,7 +67,7 @@ def load_design(liberties, verilog, top, sdc, spef=None, wire_model="lumped") ->
     graph = graph_module.build_graph(netlist, libraries)
     graph_module.propagate_constants(graph, constraints.case_analysis)
     graph_module.trace_clocks(graph, {name: clock.sources for name, clock in constraints.clocks.items()})
-    graph_module.cut_open_latches(graph)
+    graph_module.apply_latch_rules(graph)
     delays = compute_delays(graph, constraints, parasitics)
     return Design(graph, constraints, parasitics, delays)
 
@@ -96,7 +96,7 @@ def analyse(
         restricted = full
     else:
         restricted = propagate_arrivals(graph, design.delays, design.constraints, analysis, start, through_pins)
-    ends = find_path_ends(graph, design.delays, restricted, design.constraints, analysis, len(through_pins), end)
+    ends = find_path_ends(graph, design.delays, restricted, design.constraints, analysis, len(through_pins), end, paths)
 
     notes += [f"Warning: latch {name} cut: its enable is neither constant nor clocked" for name in graph.cut_latches]
     notes += [f"Warning: {lookup.pin}: {lookup.what}" for lookup in design.delays.lookups]

@@ -59,9 +59,9 @@ class _Lookups:
 
 def _grid_notes(table: Table, point: dict[str, float]) -> list[str]:
     notes = []
-    for variable, index in zip(table.variables, table.indices):
+    for variable, index in zip(table.variables, table._lists):
         value = point.get(variable)
-        if value is None or index.size < 2:
+        if value is None or len(index) < 2:
             continue
         if value < index[0] * (1 - 1e-9) or value > index[-1] * (1 + 1e-9):
             notes.append(
@@ -108,9 +108,7 @@ def compute_delays(graph: Graph, constraints, parasitics=None) -> Delays:
             if _is_driver(graph, pin):
                 loads[pin] = {edge: _load(graph, pin, edge, analysis, constraints, parasitics) for edge in EDGES}
 
-            if pin in graph.constants:
-                slews[pin] = {RISE: 0.0, FALL: 0.0}
-            elif pin in graph.clocks:
+            if pin in graph.clocks:
                 slews[pin] = {
                     edge: pick(
                         _clock_transition(clocks[reach.clock], edge, reach.inverted, analysis)
@@ -249,16 +247,16 @@ def _cell_output(graph, pin, analysis, pick, slews, loads, delays, notes) -> dic
     name = graph.names[pin]
     for edge in graph.fanin[pin]:
         arc: Arc = edge.arc
-        # a latch's enable sets the slew at Q even when held, at a zero slew then
+        # a latch's Q takes its slew from the enable arc, even with the enable held
         enable_held = arc.launch and edge.disabled and edge.source in graph.constants and pin not in graph.constants
         if edge.disabled and not enable_held:
             continue
-        own = delays[edge.number] = {}
+        own = {}
         for in_edge, out_edge in arc.transitions:
             delay_table, slew_table = arc.tables(out_edge)
             if delay_table is None:
                 continue
-            in_slew = 0.0 if enable_held else slews[edge.source][in_edge]
+            in_slew = slews[edge.source][in_edge]
             where = f"{arc.cell} {arc.from_pin}->{arc.to_pin}"
             if not enable_held:
                 own[(in_edge, out_edge)] = lookup(delay_table, in_slew, load[out_edge], name, where, notes)
@@ -266,8 +264,8 @@ def _cell_output(graph, pin, analysis, pick, slews, loads, delays, notes) -> dic
                 continue
             slew = lookup(slew_table, in_slew, load[out_edge], name, where, notes)
             merged[out_edge] = slew if out_edge not in merged else pick(merged[out_edge], slew)
-        if enable_held:
-            del delays[edge.number]
+        if not enable_held:
+            delays[edge.number] = own
     return {edge: merged.get(edge, 0.0) for edge in EDGES}
 
 

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 
 from basalt_arrival.design.netlist import Netlist
 from basalt_arrival.errors import TimingError
+from basalt_arrival.timing.functions import parse_function
 from basalt_arrival.timing.library import FALL, RISE, Arc, CellView, Check, Libraries
 
 NET, CELL = "net", "cell"
@@ -61,6 +62,7 @@ class Graph:
     clocks: dict[int, list[ClockReach]] = field(default_factory=dict)
     # latches whose enable is neither constant nor clocked
     cut_latches: list[str] = field(default_factory=list)
+    clocked_latches: set[str] = field(default_factory=set)
 
     def pin(self, name: str) -> int:
         try:
@@ -147,9 +149,14 @@ def _levelise(graph: Graph) -> list[int]:
                 ready.append(edge.target)
     if len(order) < count:
         loop = _find_loop(graph, {pin for pin in range(count) if waiting[pin] > 0})
+        where = f"{graph.netlist.path}"
+        for pin in loop:
+            instance = graph.netlist.instances.get(graph.instance[pin] or "")
+            if instance is not None and instance.location is not None:
+                where = str(instance.location)
+                break
         raise TimingError(
-            f"{graph.netlist.path}: combinational loop through "
-            + " -> ".join(graph.names[pin] for pin in loop)
+            f"{where}: combinational loop through " + " -> ".join(graph.names[pin] for pin in loop)
         )
     return order
 
@@ -272,16 +279,27 @@ def clock_edge_at_source(edge: str, inverted: bool) -> str:
     return FALL if edge == RISE else RISE
 
 
-def cut_open_latches(graph: Graph) -> None:
-    """A latch whose enable is neither constant nor clocked passes nothing from D to Q."""
+def apply_latch_rules(graph: Graph) -> None:
+    """D to Q of a latch, as OpenSTA 3.1.0 times it.
+
+    Enable held open: D to Q passes, in max analysis only. Held closed: nothing passes.
+    Clocked: Q launches from the enable, and D to Q is not followed, because D arriving
+    after the opening edge would borrow time, which is not modelled. Neither: the path is cut.
+    """
     for edge in graph.edges:
         arc = edge.arc
         if arc is None or not arc.latch_data or edge.disabled:
             continue
         instance = graph.instance[edge.source]
-        enable = graph.index.get(f"{instance}/{graph.view[edge.source].cell.sequential.clock}")
-        if enable is None or enable in graph.constants or enable in graph.clocks:
+        enable = parse_function(graph.view[edge.source].cell.sequential.clock)
+        pins = {name: graph.index.get(f"{instance}/{name}") for name in enable.pins()}
+        state = enable.evaluate({name: graph.constants.get(pin) for name, pin in pins.items()})
+        if state == 1:
             continue
         edge.disabled = True
-        if instance not in graph.cut_latches:
+        if state == 0:
+            continue
+        if any(pin in graph.clocks for pin in pins.values()):
+            graph.clocked_latches.add(instance)
+        elif instance not in graph.cut_latches:
             graph.cut_latches.append(instance)

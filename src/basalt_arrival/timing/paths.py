@@ -44,6 +44,8 @@ class PathEnd:
     start_kind: str
     end_kind: str
     input_delay: float | None = None
+    # latch set-up: opening and closing edges, library setup time, borrow
+    latch: dict | None = None
     notes: list[str] = field(default_factory=list)
 
 
@@ -65,12 +67,13 @@ def find_path_ends(
     analysis: str,
     stages: int = 0,
     end: int | None = None,
+    count: int | None = None,
 ) -> list[PathEnd]:
-    """The worst path to each endpoint, worst first."""
+    """The worst path to each of the count worst endpoints, worst first."""
     clocks = constraints.clocks if constraints is not None else {}
     slews = delays.slews[analysis]
     other = "min" if analysis == MAX else "max"
-    ends: list[PathEnd] = []
+    ends = []
 
     # checks on sequential data pins
     wanted = "setup" if analysis == MAX else "hold"
@@ -82,6 +85,8 @@ def find_path_ends(
         at_pin = arrivals[pin]
         if at_pin is None:
             continue
+        sequential = graph.view[pin].cell.sequential
+        is_latch = sequential is not None and sequential.kind == "latch"
         worst = None
         for endpoint in endpoints:
             reaches = graph.clocks.get(endpoint.clock_pin, [])
@@ -103,7 +108,25 @@ def find_path_ends(
                             "constrained_pin_transition": slews[pin][data_edge],
                         }
                         value = table.lookup(point)
-                        if analysis == MAX:
+                        latch = None
+                        edge_at_capture = capture_edge
+                        if analysis == MAX and is_latch:
+                            # required at the opening edge; later would borrow
+                            latch_clock = clocks[reach.clock]
+                            edge_at_capture = FALL if capture_edge == RISE else RISE
+                            first = clock_edge_time(latch_clock, edge_at_capture)
+                            steps = math.ceil((setup_time - first) / latch_clock.period - 1e-9) - 1
+                            opening = first + steps * latch_clock.period
+                            required = opening
+                            slack = required - arrival.time
+                            capture = opening
+                            latch = {
+                                "opening": opening,
+                                "closing": setup_time,
+                                "setup": value,
+                                "borrows": arrival.time > opening,
+                            }
+                        elif analysis == MAX:
                             required = setup_time - value
                             slack = required - arrival.time
                             capture = setup_time
@@ -112,9 +135,9 @@ def find_path_ends(
                             slack = arrival.time - required
                             capture = hold_time
                         if worst is None or slack < worst[0]:
-                            worst = (slack, data_edge, tag, arrival, required, reach.clock, capture_edge, capture, wanted, value)
+                            worst = (slack, data_edge, tag, arrival, required, reach.clock, edge_at_capture, capture, wanted, value, latch)
         if worst is not None:
-            ends.append(_trace(graph, delays, arrivals, analysis, pin, worst, clocks, "check", constraints))
+            ends.append((worst[0], graph.names[pin], pin, worst, "check"))
 
     # output ports with an output delay
     if constraints is not None:
@@ -149,16 +172,28 @@ def find_path_ends(
                             slack = arrival.time - required
                             capture = hold_time
                         if worst is None or slack < worst[0]:
-                            worst = (slack, data_edge, tag, arrival, required, entry.clock, capture_edge, capture, "output", value)
+                            worst = (slack, data_edge, tag, arrival, required, entry.clock, capture_edge, capture, "output", value, None)
             if worst is not None:
-                ends.append(_trace(graph, delays, arrivals, analysis, pin, worst, clocks, "output", constraints))
+                ends.append((worst[0], name, pin, worst, "output"))
 
-    ends.sort(key=lambda path_end: (path_end.slack, path_end.endpoint))
-    return ends
+    # by path group, the capture clock, in the order the clocks were made; trace only what is reported
+    order = {name: number for number, name in enumerate(clocks)}
+    ends.sort(key=lambda end_entry: (order.get(end_entry[3][5], len(order)), end_entry[0], end_entry[1]))
+    chosen = []
+    per_group: dict[str, int] = {}
+    for end_entry in ends:
+        group = end_entry[3][5]
+        if count is None or per_group.get(group, 0) < count:
+            chosen.append(end_entry)
+            per_group[group] = per_group.get(group, 0) + 1
+    return [
+        _trace(graph, delays, arrivals, analysis, pin, worst, clocks, kind, constraints)
+        for _, _, pin, worst, kind in chosen
+    ]
 
 
 def _trace(graph, delays, arrivals, analysis, pin, worst, clocks, end_kind, constraints) -> PathEnd:
-    slack, data_edge, tag, arrival, required, capture_clock, capture_edge, capture, check_kind, value = worst
+    slack, data_edge, tag, arrival, required, capture_clock, capture_edge, capture, check_kind, value, latch = worst
     slews = delays.slews[analysis]
     loads = delays.loads[analysis]
     chain = []
@@ -205,4 +240,6 @@ def _trace(graph, delays, arrivals, analysis, pin, worst, clocks, end_kind, cons
         start_kind=start_kind,
         end_kind=end_kind,
         input_delay=input_delay,
+        latch=latch,
+        notes=["time borrowing is not modelled: D arrives after the latch opens"] if latch and latch["borrows"] else [],
     )

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from basalt_arrival.timing.delay import MAX
+from basalt_arrival.timing.functions import parse_function
 from basalt_arrival.timing.paths import PathEnd
 
 RULE = "-" * 79
@@ -31,6 +32,10 @@ def _line(cap, slew, delay, time, edge, description, digits) -> str:
     ).rstrip()
 
 
+def _borrow_line(label: str, value: float, digits: int) -> str:
+    return f"{label:<36}{_number(value, 10, NS, digits)}"
+
+
 def _describe_pin(graph, name: str) -> str:
     pin = graph.index[name]
     view = graph.view[pin]
@@ -55,7 +60,8 @@ def _sequential_text(graph, pin_name: str, edge: str) -> str:
     view = graph.view[graph.index[pin_name]]
     sequential = view.cell.sequential
     if sequential is not None and sequential.kind == "latch":
-        return f"{'positive' if edge == 'rise' else 'negative'} level-sensitive latch"
+        enable = parse_function(sequential.clock)
+        return f"{'positive' if enable.operator == 'pin' else 'negative'} level-sensitive latch"
     return f"{'rising' if edge == 'rise' else 'falling'} edge-triggered flip-flop"
 
 
@@ -71,7 +77,7 @@ def format_path(graph, clocks, path: PathEnd, digits: int = 4) -> list[str]:
     ]
     clock_slew = path.points[0].slew if path.start_kind == "clock" else None
     launch_slew = clocks[path.launch_clock].transition.get((path.launch_edge, path.path_type), 0.0)
-    lines.append(_line(None, launch_slew, 0.0, path.launch_time, None, f"clock {path.launch_clock} ({path.launch_edge} edge)", digits))
+    lines.append(_line(None, launch_slew, path.launch_time, path.launch_time, None, f"clock {path.launch_clock} ({path.launch_edge} edge)", digits))
     lines.append(_line(None, None, 0.0, path.launch_time, None, "clock network delay (ideal)", digits))
 
     previous = path.launch_time
@@ -100,16 +106,16 @@ def format_path(graph, clocks, path: PathEnd, digits: int = 4) -> list[str]:
         delay = -path.check_value
         lines.append(_line(None, None, delay, path.capture_time + delay, None, "output external delay", digits))
     else:
-        view = graph.view[graph.index[path.endpoint]]
-        clock_pin = next(
-            endpoint.clock_pin for endpoint in graph.checks if graph.names[endpoint.pin] == path.endpoint
-        )
-        edge = next(
-            endpoint.check.clock_edge for endpoint in graph.checks if graph.names[endpoint.pin] == path.endpoint
-        )
-        lines.append(_line(None, None, None, path.capture_time, edge, _describe_pin(graph, graph.names[clock_pin]), digits))
-        delay = -path.check_value if path.path_type == MAX else path.check_value
-        lines.append(_line(None, None, delay, path.capture_time + delay, None, f"library {path.check_kind} time", digits))
+        endpoint = next(entry for entry in graph.checks if graph.names[entry.pin] == path.endpoint)
+        edge = endpoint.check.clock_edge
+        if path.latch is not None:
+            edge = "fall" if edge == "rise" else "rise"
+        lines.append(_line(None, None, None, path.capture_time, edge, _describe_pin(graph, graph.names[endpoint.clock_pin]), digits))
+        if path.latch is not None:
+            lines.append(_line(None, None, 0.0, path.capture_time, None, "time borrowed from endpoint", digits))
+        else:
+            delay = -path.check_value if path.path_type == MAX else path.check_value
+            lines.append(_line(None, None, delay, path.capture_time + delay, None, f"library {path.check_kind} time", digits))
     lines.append(_line(None, None, None, path.required_time, None, "data required time", digits))
     lines.append(RULE)
     lines.append(_line(None, None, None, path.required_time, None, "data required time", digits))
@@ -117,6 +123,21 @@ def format_path(graph, clocks, path: PathEnd, digits: int = 4) -> list[str]:
     lines.append(RULE)
     state = "MET" if path.slack >= 0 else "VIOLATED"
     lines.append(_line(None, None, None, path.slack, None, f"slack ({state})", digits))
+    if path.latch is not None:
+        latch = path.latch
+        width = latch["closing"] - latch["opening"]
+        rule = "-" * 46
+        lines += [
+            "",
+            "Time Borrowing Information",
+            rule,
+            _borrow_line(f"{path.capture_clock} pulse width", width, digits),
+            _borrow_line("library setup time", -latch["setup"], digits),
+            rule,
+            _borrow_line("max time borrow", width - latch["setup"], digits),
+            _borrow_line("actual time borrow", 0.0, digits),
+            rule,
+        ]
     if path.notes:
         lines.append("")
         lines.extend(f"Note: {note}" for note in path.notes)
@@ -133,9 +154,11 @@ def format_report(graph, clocks, paths: list[PathEnd], digits: int = 4) -> str:
 def to_json(graph, delays, arrivals_by_analysis, paths: list[PathEnd], analysis: str) -> dict:
     checks = []
     for path in paths:
+        # as OpenSTA's JSON: a register path starts at its output, not its clock pin
+        points = path.points[1:] if path.start_kind == "clock" else path.points
         checks.append({
             "endpoint": path.endpoint,
-            "startpoint": path.startpoint,
+            "startpoint": points[0].pin,
             "path_type": path.path_type,
             "data_arrival_time": path.data_arrival_time,
             "required_time": path.required_time,
@@ -148,8 +171,9 @@ def to_json(graph, delays, arrivals_by_analysis, paths: list[PathEnd], analysis:
                     "slew": point.slew,
                     **({} if point.capacitance is None else {"capacitance": point.capacitance}),
                 }
-                for point in path.points
+                for point in points
             ],
+            **({"notes": path.notes} if path.notes else {}),
         })
     pins = {}
     slews = delays.slews[analysis]

@@ -31,7 +31,7 @@ library ("timing_cases") {
     index_1 ("0.0, 1.0");
     index_2 ("0.0, 1.0");
   }
-  cell ("buf") {
+  cell ("buffer") {
     pg_pin ("VPWR") {
       pg_type : "primary_power";
       voltage_name : "VPWR";
@@ -329,6 +329,146 @@ library ("timing_cases") {
                     "0.4100, 0.5600");
       }
     }
+    }
+  }
+  cell ("tbuf") {
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pin ("A") {
+      direction : "input";
+      capacitance : 0.0020;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("EN") {
+      direction : "input";
+      capacitance : 0.0020;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("Z") {
+      direction : "output";
+      function : "A";
+      three_state : "!EN";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "A";
+        timing_sense : "positive_unate";
+        cell_rise ("delay_2x2") {
+          values ("0.1000, 0.2000", \
+                  "0.3000, 0.4000");
+        }
+        cell_fall ("delay_2x2") {
+          values ("0.1000, 0.2000", \
+                  "0.3000, 0.4000");
+        }
+        rise_transition ("delay_2x2") {
+          values ("0.0200, 0.2200", \
+                  "0.5200, 0.7200");
+        }
+        fall_transition ("delay_2x2") {
+          values ("0.0200, 0.2200", \
+                  "0.5200, 0.7200");
+        }
+      }
+      timing () {
+        related_pin : "EN";
+        timing_type : "three_state_enable";
+        timing_sense : "positive_unate";
+        cell_rise ("delay_2x2") {
+          values ("0.2000, 0.3000", \
+                  "0.4000, 0.5000");
+        }
+        cell_fall ("delay_2x2") {
+          values ("0.2500, 0.3500", \
+                  "0.4500, 0.5500");
+        }
+        rise_transition ("delay_2x2") {
+          values ("0.0200, 0.2200", \
+                  "0.5200, 0.7200");
+        }
+        fall_transition ("delay_2x2") {
+          values ("0.0200, 0.2200", \
+                  "0.5200, 0.7200");
+        }
+      }
+    }
+  }
+  cell ("xorgate") {
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pin ("A") {
+      direction : "input";
+      capacitance : 0.0020;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("B") {
+      direction : "input";
+      capacitance : 0.0020;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin ("X") {
+      direction : "output";
+      function : "(A^B)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "A";
+        timing_sense : "positive_unate";
+        when : "!B";
+        cell_rise ("delay_2x2") {
+          values ("0.1000, 0.2000", \
+                  "0.3000, 0.4000");
+        }
+        cell_fall ("delay_2x2") {
+          values ("0.1000, 0.2000", \
+                  "0.3000, 0.4000");
+        }
+        rise_transition ("delay_2x2") {
+          values ("0.0200, 0.2200", \
+                  "0.5200, 0.7200");
+        }
+        fall_transition ("delay_2x2") {
+          values ("0.0200, 0.2200", \
+                  "0.5200, 0.7200");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : "negative_unate";
+        when : "B";
+        cell_rise ("delay_2x2") {
+          values ("0.3000, 0.4000", \
+                  "0.5000, 0.6000");
+        }
+        cell_fall ("delay_2x2") {
+          values ("0.3000, 0.4000", \
+                  "0.5000, 0.6000");
+        }
+        rise_transition ("delay_2x2") {
+          values ("0.0200, 0.2200", \
+                  "0.5200, 0.7200");
+        }
+        fall_transition ("delay_2x2") {
+          values ("0.0200, 0.2200", \
+                  "0.5200, 0.7200");
+        }
+      }
     }
   }
 }

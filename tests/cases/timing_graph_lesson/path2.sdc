@@ -1,0 +1,5 @@
+create_clock -name clk -period 1.0 [get_ports clk]
+set_clock_transition 0.1 [all_clocks]
+set_input_delay 0.2 -clock clk [get_ports a]
+set_input_delay 0.2 -clock clk [get_ports b]
+set_output_delay 0.2 -clock clk [get_ports y]
