@@ -161,3 +161,8 @@ def test_latch_that_would_borrow_is_reported_as_such():
     assert borrowed and float(borrowed[0].split()[-1]) > 0
     assert ours.paths[0].notes == ["time borrowing is not modelled: D arrives after the latch opens"]
     assert "time borrowing is not modelled" in ours.report()
+
+
+@pytest.mark.parametrize("analysis", ["max", "min"])
+def test_driving_cells_and_derates_equal_opensta(analysis):
+    assert_equal(*both_tools("drive_derate", "design.v", "drive_derate", "constraints.sdc", analysis, paths=5))

@@ -276,13 +276,18 @@ def _checks(records, detail, pins, clock_pins, analysis, time_scale, capacitance
             raise OpenStaError(f"{where}, output line {number}: path ends at {points[-1]['pin']}, not {endpoint}")
 
         source_path = []
-        for point, line in zip(points, _match_report(block, points, clock_pins, where)):
+        for number_in_path, (point, line) in enumerate(zip(points, _match_report(block, points, clock_pins, where))):
             pin, edge = point["pin"], point["edge"]
             slew = pins.get(pin, {}).get(analysis, {}).get(edge, {}).get("slew")
             if slew is None:
                 raise OpenStaError(f"{where}: no slew property for {pin}")
             if not _agree(line["time"], point["arrival"], 1.0):
-                raise OpenStaError(f"{where}: report time {line['time']} at {pin} against property {point['arrival']}")
+                # a driving cell's delay shows on the port's report line but not in its path point;
+                # the report's six digits stand there, and at the next point the two agree again
+                driven = number_in_path == 0 and "/" not in pin and len(points) > 1
+                if not (driven and line["time"] <= points[1]["arrival"] + ROUNDING):
+                    raise OpenStaError(f"{where}: report time {line['time']} at {pin} against property {point['arrival']}")
+                point = dict(point, arrival=line["time"])
             if not _agree(line["slew"] * time_scale, slew, time_scale):
                 raise OpenStaError(f"{where}: path slew {line['slew']} at {pin} {edge} differs from "
                                    f"its pin property {slew / time_scale}")

@@ -23,7 +23,7 @@ class Design:
     graph: Graph
     constraints: object
     parasitics: object | None
-    delays: Delays
+    delays: Delays | None
 
 
 @dataclass(eq=False)
@@ -68,8 +68,7 @@ def load_design(liberties, verilog, top, sdc, spef=None, wire_model="lumped") ->
     graph_module.propagate_constants(graph, constraints.case_analysis)
     graph_module.trace_clocks(graph, {name: clock.sources for name, clock in constraints.clocks.items()})
     graph_module.apply_latch_rules(graph)
-    delays = compute_delays(graph, constraints, parasitics)
-    return Design(graph, constraints, parasitics, delays)
+    return Design(graph, constraints, parasitics, None)
 
 
 def analyse(
@@ -81,6 +80,8 @@ def analyse(
     paths: int = 1,
 ) -> Result:
     graph = design.graph
+    # one analysis's delays at a time, kept for the next call
+    design.delays = compute_delays(graph, design.constraints, design.parasitics, (analysis,), design.delays)
     notes = []
     start = graph.pin(from_pin) if from_pin is not None else None
     if start is not None and start not in startpoints(graph, design.delays, design.constraints):

@@ -83,7 +83,8 @@ def propagate_arrivals(
                     if value is None:
                         continue
                     tag = (entry.clock, source_edge, stage_at(pin, 0))
-                    offer(pin, edge, tag, Arrival(base + value + drive.get(edge, 0.0)))
+                    drive_delay = drive.get(edge, 0.0) * derate(constraints, "cell_delay", edge, analysis)
+                    offer(pin, edge, tag, Arrival(base + value + drive_delay))
 
     # clock pins of sequential cells, ideal clocks
     for pin in delays.clock_pins:

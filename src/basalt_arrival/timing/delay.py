@@ -36,7 +36,11 @@ class Delays:
     # analysis -> input port -> edge -> driving cell delay
     port_delays: dict[str, dict[int, dict[str, float]]] = field(default_factory=dict)
     clock_pins: set[int] = field(default_factory=set)
-    lookups: list[Lookup] = field(default_factory=list)
+    notes: "_Lookups" = field(default_factory=lambda: _Lookups())
+
+    @property
+    def lookups(self) -> list[Lookup]:
+        return self.notes.items()
 
 
 class _Lookups:
@@ -85,15 +89,18 @@ def lookup(table: Table, slew: float, load: float, pin: str, where: str, notes: 
     return table.lookup(point)
 
 
-def compute_delays(graph: Graph, constraints, parasitics=None) -> Delays:
-    result = Delays(graph)
-    notes = _Lookups()
+def compute_delays(graph: Graph, constraints, parasitics=None, analyses=ANALYSES, result: Delays | None = None) -> Delays:
+    """Fills result (or a new Delays) for the analyses asked for."""
+    result = result or Delays(graph)
+    notes = result.notes
     clocks = constraints.clocks if constraints is not None else {}
     result.clock_pins = {
         pin for pin in graph.clocks if is_sequential_clock_pin(graph, pin)
     }
 
-    for analysis in ANALYSES:
+    for analysis in analyses:
+        if analysis in result.slews:
+            continue
         pick = max if analysis == MAX else min
         loads = result.loads[analysis] = {}
         delays = result.delays[analysis] = {}
@@ -133,7 +140,6 @@ def compute_delays(graph: Graph, constraints, parasitics=None) -> Delays:
 
             _check_limits(graph, pin, slews[pin], loads.get(pin), analysis, notes)
 
-    result.lookups = notes.items()
     return result
 
 
@@ -214,7 +220,8 @@ def _driving_cell(graph, port, driving, out_edge, load, notes) -> tuple[float, f
                 continue
             in_slew = driving.input_transition.get(in_edge, 0.0)
             where = f"driving cell {driving.cell} {arc.from_pin}->{arc.to_pin}"
-            delay = lookup(delay_table, in_slew, load, port, where, notes)
+            # as OpenSTA: only the part of the delay that the port's load adds
+            delay = lookup(delay_table, in_slew, load, port, where, notes) - delay_table.delay_lookup(in_slew, 0.0)
             slew = lookup(slew_table, in_slew, load, port, where, notes)
             if best is None or delay > best[0]:
                 best = (delay, slew)

@@ -2,7 +2,7 @@
 
 basalt-arrival is a static delay calculator, written in Python, for sky130 paths through the lpflow isolation and keep-alive cells, together with its own transistor-level reference. The calculator reads a structural Verilog netlist, SDC, SPEF and Liberty, times each path with our own wire models, and writes a report in the layout of OpenSTA's `report_checks` and an SDF file. The reference extracts the kit's cell layouts, characterises the five lpflow cells in ngspice into our own Liberty, and simulates whole stages and paths. Each figure the calculator prints can then be held against ngspice and against OpenSTA on the same inputs. What PDK maintainers get from us is a table of measured errors, with histograms, per cell, arc, corner and class of wire.
 
-Only part of the reference is built so far. It characterises `sky130_fd_sc_hd__lpflow_clkinvkapwr_8` and `sky130_fd_sc_hd__lpflow_clkbufkapwr_2` at tt_025C_1v80, and sign-off judges that library in CI. Each section below says which of its parts exist. Every planned part has a row on the pending list (`signoff/pending`), and the section that describes it gives the row's key. Effective capacitance on the reduced pi and crosstalk delay belong to the next release (`next:effective_capacitance`, `next:crosstalk`).
+Only part of the project is built so far. The reference characterises `sky130_fd_sc_hd__lpflow_clkinvkapwr_8` and `sky130_fd_sc_hd__lpflow_clkbufkapwr_2` at tt_025C_1v80, and sign-off judges that library in CI. The calculator reads Verilog, SDC and SPEF, times paths on any Liberty with lumped wires, and equals OpenSTA 3.1.0 on the case set. Each section below says which of its parts exist. Every planned part has a row on the pending list (`signoff/pending`), and the section that describes it gives the row's key. Effective capacitance on the reduced pi and crosstalk delay belong to the next release (`next:effective_capacitance`, `next:crosstalk`).
 
 ## Data flow
 
@@ -16,7 +16,7 @@ kit layout ──> signoff extract ──> deck templates ──> job pool, cach
 references, calculator JSON, OpenSTA ──> comparisons ──> error tables and histograms
 ```
 
-The calculator never starts ngspice, and the reference sees the calculator only through its JSON report, so the two are independent and can disagree. Today the lower chain runs from extraction to our Liberty and sign-off. The upper chain and the comparisons are not built.
+The calculator never starts ngspice, and the reference sees the calculator only through its JSON report, so the two are independent and can disagree. Today the lower chain runs from extraction to our Liberty and sign-off. The upper chain runs with lumped wires and no SDF, and only the comparison with OpenSTA under `lumped_cap` is built.
 
 ## Layout
 
@@ -25,16 +25,18 @@ The calculator never starts ngspice, and the reference sees the calculator only 
 | `src/basalt_arrival/liberty/` | Liberty reader (on `liberty-parser`), tables and interpolation, writer | built |
 | `src/basalt_arrival/spice/` | corner model lines, deck rendering, ngspice runner, deck cache | built |
 | `src/basalt_arrival/characterise/` | cell set-up, decks, grid refinement, max_capacitance, pin capacitance, unseen-point gate, library assembly, report | built for the two KAPWR cells |
-| `src/basalt_arrival/design/` | Verilog (through `pyslang`), SDC (in Python's Tcl interpreter), SPEF reader and writer | planned |
-| `src/basalt_arrival/timing/`, `sdf.py` | timing graph, forward pass, trace-back, reports, SDF writer | planned |
+| `src/basalt_arrival/design/` | Verilog (through `pyslang`), SDC (in Python's Tcl interpreter), SPEF reader and writer | built |
+| `src/basalt_arrival/timing/` | timing graph, delay and arrival passes, latch rules, trace-back, reports | built, lumped wires |
+| `src/basalt_arrival/sdf.py` | SDF writer | planned |
 | `src/basalt_arrival/wire/` | RC trees, Elmore, two-pole match, reduced pi | planned |
-| `src/basalt_arrival/reference/` | stage and path decks, OpenSTA runs, comparisons, histograms (`matplotlib`) | planned |
+| `src/basalt_arrival/reference/` | OpenSTA runs and path comparison; stage and path decks and histograms (`matplotlib`) | OpenSTA side built |
 | `decks/` | SPICE deck templates | arcs and pin capacitance built |
-| `tcl/`, `verilog/` | OpenSTA and Yosys scripts, one Verilog view a cell with a `specify` block | planned |
+| `tcl/` | OpenSTA scripts (paths read at six decimals); Yosys scripts | OpenSTA paths built |
+| `verilog/` | one Verilog view a cell with a `specify` block | planned |
 | `lib/` | committed Liberty, one file a corner | tt_025C_1v80 only |
 | `signoff/` | sign-off configuration, copy of the locked limits, pending list | built |
 | `tests/` | pytest tests, `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted patches | unit tests and own cases built |
-| `scripts/` | the test command, the step-size convergence run, the characterisation benchmark | built |
+| `scripts/` | the test command, the step-size convergence run, the characterisation and timing benchmarks, the design generator, the lesson report | built |
 | `doc/` | this document, method notes, the design review, reports in `doc/reports/` | |
 
 Bulk output goes to `build/` and is never committed. It holds the extracted netlists, the characterisation work folder with the run folders, the deck cache, the fresh library and the sign-off output.
@@ -69,13 +71,15 @@ The cache lives in `build/cache/`, or in `$BASALT_CACHE`. Its key is the SHA-256
 
 ## Timing graph and forward pass
 
-None of this is built yet (`reader:verilog`, `reader:sdc`, `reader:spef`, `timing:graph`, `timing:liberty_arcs`, `timing:latch`, `timing:through_lost_merge`). It will be run as `basalt-arrival time`, and bare nets as `basalt-arrival wire`. The Verilog reader will use `pyslang`, and SDC will run as Tcl in Python's own interpreter with the SDC commands registered as procedures, so any other command stops the run with its line. The Liberty side exists. The reader keeps units, thresholds, `slew_derate_from_library`, `voltage_map`, operating conditions, templates, pg_pins, pins and timing groups, all in SI units. A table's axes are matched to its template's variables by name, because a library may put the load first. Lookup is bilinear inside the grid and linear from the last two points outside it, as in OpenSTA. Each pin's thresholds are fractions of the voltage of its `related_power_pin`.
+`basalt-arrival time` reads the netlist through `pyslang`, runs the SDC as Tcl in Python's own interpreter with the SDC commands registered as procedures (any other command stops the run with its line), and reads SPEF with our own reader. Liberty is read once and kept in the cache, pickled under the hash of the file and of the reader's source, because the kit's 12.8 MB file takes 20 s to parse. A table's axes are matched to its template's variables by name, and lookup is bilinear inside the grid and linear from the last two points outside it, as in OpenSTA.
 
-Pins and ports are the nodes. Cell arcs and net connections from driver to load are the edges, and setup and hold arcs are checks held at their endpoint. The graph is levelised once, and a combinational loop is an error that names its pins. For each pin, edge and analysis the forward pass keeps an arrival, a slew and the edge that set the arrival. Max keeps the latest arrival and the largest slew, min the earliest and the smallest. Slews travel over the whole graph whether or not an arrival comes with them, so a port with `set_input_transition` and no input delay still sets slews downstream, as in OpenSTA. A path-based mode re-times one traced path with only its own slews, which is what a path deck simulates. Trace-back takes `-from`, `-through` and `-to`. For `-from` and `-through` a second arrival pass runs over the paths through the named pins, using the merged slews already stored, because the stored edge at a merge may come from another input (Design review, row 2.2).
+Pins and ports are the nodes. Cell arcs and net connections from driver to load are the edges, and setup and hold arcs are checks held at their endpoint. The graph is levelised once, and a combinational loop is an error that names its pins and the line of one of its instances. Constants from `set_case_analysis` and tied pins are propagated through the cell functions first. An arc from or into a constant pin, or whose `when` is false under them, is disabled.
 
-The latch follows OpenSTA 3.1.0. D→Q carries max arrivals only. With `set_case_analysis 1` on SLEEP_B max analysis passes D→Q and min analysis finds no path, and 0 cuts the latch. In graph-based mode the slew at Q comes from the enable arc at the enable's slew (zero when held), while the path-based mode keeps the D→Q slew. With a clock on SLEEP_B, max passes D→Q while the latch is open and min launches Q from SLEEP_B. Time borrowing is not modelled, so clocked cases have D before the opening edge and set-ups that would borrow are listed as a class. Any other SLEEP_B cuts the path, and the report says so.
+The pass runs twice. The first computes, for each analysis, every driver's load (pin capacitances by edge, `set_load` and the SPEF's total) and every pin's slew, and looks up every arc's delay at the slew of its input pin. Max keeps the largest slew among the arcs into a pin and min the smallest, whether or not an arrival comes with them, so a port with `set_input_transition` and no input delay still sets slews downstream. Where a driver's rail or thresholds differ from its receiver's, the crossing is moved to the receiver's threshold of its own rail along the driver's ramp. The second pass carries arrivals over the stored delays, one a launching clock edge, latest for max and earliest for min, with the edge that set each. Paths are traced back from each endpoint. For `--from` and `--through` the second pass is run again over only the paths through the named pins, on the same stored slews, because the stored edge at a merge may come from another input (Design review, row 2.2). The method and its rules are set out in Timing graph and arrival times.
 
-A cell arc is looked up at its input slew and at the total capacitance of the reduced pi. Each stage carries a shielding figure, `R·C2` of the pi over the driver's output transition. The transition is used rather than the delay because table delays can be near zero or negative at the ff corner. Stages above a limit chosen from measured stage errors are marked, kept out of the gates and listed with their error until effective capacitance lands. The gated stages and paths are committed by name, and CI fails when one leaves the class (Design review, row 2.1). Lookups off the grid, above `max_capacitance` or above `max_transition` are printed by pin. Our input pins will carry Liberty's receiver model (`receiver_capacitance1` and `2`, rise and fall), and the wire model loads a receiver with the first value until it crosses its delay threshold and with the second after.
+The latch follows OpenSTA 3.1.0 as measured on the kit's tt tables. Held open by `set_case_analysis 1` on SLEEP_B, D→Q passes in max analysis only and min finds no path. Held closed, nothing passes. With a clock on SLEEP_B, Q launches from the enable in both analyses, and D gets a set-up check against the opening edge and a hold check against the closing edge. A D that arrives after the opening edge would borrow time, which is not modelled; such a path is reported as such and the class is listed (`timing:latch_borrowing`). Any other SLEEP_B cuts the path, and the report says so. The slew at Q always comes from the enable arc at the enable's slew, which is the held port's transition under case analysis, and never from D→Q. A path-based mode, which re-times one traced path with only its own slews as a path deck does, is not built (`timing:path_based`).
+
+Wires are lumped in this release: the driver sees the net's total capacitance and the loads see its slew with no wire delay, as OpenSTA's `lumped_cap`. Every lookup off a table's grid, above `max_capacitance` or above `max_transition` is printed by pin after the paths. Still planned is the rest of the stage model. A cell arc will be looked up at the total capacitance of the reduced pi, and each stage will carry a shielding figure, `R·C2` of the pi over the driver's output transition (not its delay, which can be near zero or negative at the ff corner). Stages above a limit chosen from measured stage errors will be marked, kept out of the gates and listed until effective capacitance lands, with the gated stages and paths committed by name (Design review, row 2.1). Our input pins will carry Liberty's receiver model (`receiver_capacitance1` and `2`, rise and fall), used by the wire model before and after the receiver's delay threshold.
 
 ## Wire models
 
@@ -97,10 +101,11 @@ Planned (`reference:stages`, `reference:paths`, `reference:wire_slew`, `referenc
 |---|---|
 | `worked_tree` | Elmore 522.5 ps to B and 608 ps to C, from the wire description and from its SPEF |
 | `nets`, `stages`, `paths` | fixed nets on li1, met1, met2 and met3, every driver into them at tt, and paths of 3 to 8 stages |
-| `slew_merge` | a heavily loaded side input on SLEEP slows the reported path through A, as in OpenSTA, while ngspice and the path-based figure do not, and a variant in which SLEEP arrives after A still reports the path through A |
-| `timing_graph_lesson` | the lesson's two netlists, with en carrying a transition and no input delay (0.4497 ns at ffc/D) |
+| `slew_merge` | a heavily loaded side input on SLEEP slows the reported path through A, as in OpenSTA, and a variant in which SLEEP arrives after A still reports the path through A |
+| `timing_graph_lesson` | the lesson's two netlists, with en carrying a 0.05 ns transition and no input delay (0.4497 ns at ffc/D, 0.4424 ns with inv_4) |
+| `latch` | the isolation latch held open, held closed and clocked, and a clocked variant that would borrow |
 
-All cases are planned and live in `tests/cases/` (`case:worked_tree`, `case:slew_merge`, `case:timing_graph_lesson`).
+The last three are built and timed against OpenSTA in `tests/test_timing_cases.py`, together with a generated design of 60 cells with a SPEF. The ngspice side of the slew-merge case waits for the path decks. The others are planned (`case:worked_tree`).
 
 ## Accuracy gates
 
@@ -116,20 +121,20 @@ All cases are planned and live in `tests/cases/` (`case:worked_tree`, `case:slew
 | wire delay per stage, supported class | 2 ps | own check | planned |
 | wire slew per load, supported class | 5% or 2 ps | own check | planned |
 | whole paths, path-based, against ngspice | 10% worst | own check | planned |
-| calculator against OpenSTA `lumped_cap`, no wires | 0.5 ps | own test | planned |
+| calculator against OpenSTA `lumped_cap`, every arrival and slew on every reported path | 0.5 ps | own test | runs on the case set |
 | graph-based paths against OpenSTA, kit Liberty against ngspice | reported with histograms | comparison | planned |
 
 The 10% kit median, the 5% or 2 ps bound at unseen points and the 10% bound over whole paths are the specification's. The other bounds are ours. A wider bound for a class of arcs needs a measured reason and is one figure for the class, at most twice the bound. An accuracy gate never stands on the pending list, and `pending-check` fails CI when one does. A cell, arc, corner or class that misses is left out and listed by name with its error.
 
 ## Sign-off and CI
 
-Sign-off is the machine's `signoff` command. `signoff/basalt.toml` includes `signoff/basalt.limits.toml`, an exact copy of the locked file with the kind, kit, corners, cells and `parasitics = "c"`. Our file adds each built corner's `lib`, the `[[rebuilt]]` pair that compares the committed library with the fresh one, and the `[spice]` options. The Verilog views and the `[[fault]]` entries come later. While the pending list has rows the best verdict is SIGNOFF OPEN.
+Sign-off is the machine's `signoff` command. `signoff/basalt.toml` includes `signoff/basalt.limits.toml`, an exact copy of the locked file with the kind, kit, corners, cells and `parasitics = "c"`. Our file adds each built corner's `lib`, the `[[rebuilt]]` pair that compares the committed library with the fresh one, and the `[spice]` options. It also holds the `[[fault]]` entries. The Verilog views come later. While the pending list has rows the best verdict is SIGNOFF OPEN.
 
 CI checks the machine tools and the kit, installs the Python packages into `.venv`, and runs the test command (`make test`), which runs these steps, prints each one's wall time and fails if any fails.
 
 | step | runs |
 |---|---|
-| pytest | unit tests |
+| pytest | unit tests, and the timing cases against OpenSTA |
 | extract | `signoff extract` of the built cells |
 | characterise | a fresh library at tt_025C_1v80 |
 | signoff | `signoff run signoff/basalt.toml`, whole |
@@ -138,8 +143,8 @@ CI checks the machine tools and the kit, installs the Python packages into `.ven
 
 Clean-clone CI runs on 2 cores took 2 min 25 s and 4 min 33 s on 2026-12-19 (Design review, row 1.7). CI must end within 60 minutes. If a measured run comes within half of that, CI characterises a fixed sample of cells and corners.
 
-The three planted faults will be patches in `tests/faults/`, each saying in its first lines that it is a deliberate test bug, and sign-off will apply each to a copy as a `[[fault]]`. Dropping the side-branch capacitance moves B of the worked tree to 332.5 ps (`fault:side_branch_dropped`), and dropping the half weight on a segment's own capacitance moves it to 646 ps (`fault:half_weight_dropped`). Keeping the fastest slew at a merge stops the slew-merge path from slowing (`fault:fastest_slew_at_merge`).
+The planted faults are patches in `tests/faults/`, each saying in its first lines that it is a deliberate test bug, and sign-off applies each to a copy as a `[[fault]]`. Keeping the fastest slew at a merge (`fastest_slew_at_merge.patch`) stops the slew-merge path from slowing, and the slew-merge tests fail on the copy. The two wire faults come with the Elmore model: dropping the side-branch capacitance moves B of the worked tree to 332.5 ps (`fault:side_branch_dropped`), and dropping the half weight on a segment's own capacitance moves it to 646 ps (`fault:half_weight_dropped`).
 
 ## Errors and bad input
 
-A Liberty file that is missing or cannot be parsed, or that has a non-monotonic index, a ragged or non-numeric table or an unknown template, stops the run with a message that names the file (and the line, for a parse error). So do a missing or garbled configuration, a corner value that is not a number, options without gmin, an unset `PDK_ROOT`, an unknown kit or process section, a missing extracted netlist and an unknown cell, which writes nothing. The planned readers will stop on an unknown cell, pin or net, a net with two drivers, a SPEF net with no driver, a disconnected node, a resistor loop, a negative resistance or capacitance, and an SDC command we do not implement. A net missing from the SPEF is an error unless ideal wires are asked for. Outputs are written to a temporary name and renamed, so an interrupted run leaves no half file.
+A Liberty file that is missing or cannot be parsed, or that has a non-monotonic index, a ragged or non-numeric table or an unknown template, stops the run with a message that names the file (and the line, for a parse error). So do a missing or garbled configuration, a corner value that is not a number, options without gmin, an unset `PDK_ROOT`, an unknown kit or process section, a missing extracted netlist and an unknown cell, which writes nothing. The design readers stop with the file and line on a parse error, a truncated file, an unknown cell, pin or net, a net with two drivers, a disconnected SPEF node, a negative resistance or capacitance, and an SDC command we do not implement, and `time` then writes nothing. A net of the netlist missing from the SPEF is an error, and a run without a SPEF has ideal wires. Resistor loops and SPEF nets with no driver are left to the RC-tree code of the wire models. Outputs are written to a temporary name and renamed, so an interrupted run leaves no half file.

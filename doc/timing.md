@@ -1,0 +1,81 @@
+# Timing graph and arrival times
+
+`basalt-arrival time` is a graph-based static timer. It turns the netlist into a graph whose nodes are pins and ports and whose edges are cell arcs and net connections, walks the graph once in level order, and keeps at each pin, for each edge (rise, fall) and analysis (max, min), an arrival, a slew and the edge that set the arrival. Paths are not listed while it does this. A reported path is recovered afterwards by tracing back from its endpoint along those edges. The rules follow OpenSTA 3.1.0 so closely that every arrival and slew of every path in our case set equals OpenSTA's within 0.5 ps, and the text report equals `report_checks -fields {slew cap} -digits 4` line for line.
+
+```
+basalt-arrival time --liberty LIB [--liberty LIB ...] --verilog NETLIST --top MODULE --sdc CONSTRAINTS \
+    [--spef PARASITICS --wire-model lumped] [--analysis max|min] \
+    [--from PIN] [--through PIN ...] [--to PIN] [--paths N] [--json FILE]
+```
+
+## Reading the design
+
+| input | reader | notes |
+|---|---|---|
+| Liberty | `liberty/reader.py`, cached by `liberty/cache.py` | SI units inside; the parsed library is pickled in the cache under the hash of the file and of the reader, so the kit's file costs 20 s once and about 1.5 s after |
+| Verilog | `design/verilog.py` on `pyslang` | flattened with `/`; escaped names, buses and `assign` aliases; a library cell must be connected by name, because Liberty gives no port order |
+| SDC | `design/sdc.py` in `tkinter.Tcl` | each SDC command is a Tcl procedure; any other command stops the run with its line |
+| SPEF | `design/spef.py` | one RC network a net; coupling capacitance grounded at full value |
+
+A cell comes from the first library given that holds it. A pin's capacitance is taken by edge (`rise_capacitance` for a rising signal), falling back to `capacitance`. A pin's rail is the `voltage_map` value of its `related_power_pin`, so the KAPWR cells are timed against their own supply.
+
+## The two passes
+
+We split the forward pass in two, because in graph-based analysis slews do not depend on arrivals.
+
+The delay pass visits pins in level order. At each driver it sums the load: the pin capacitances of the loads for that edge, `set_load` on ports and nets, and with a SPEF the total capacitance of the net's network. Wires are lumped, as OpenSTA's `lumped_cap`: the load pins see the driver's slew with no wire delay. At each cell output it looks up every enabled arc at the slew of the arc's input pin and the output's load, stores the delay, and keeps the largest slew for max and the smallest for min. An input port's slew is its `set_input_transition`, or the driving cell's table at the port's load with the cell's delay added to the arrival. A pin an ideal clock reaches carries the clock transition.
+
+The arrival pass then carries arrivals over the stored delays. Arrivals are kept apart by launching clock and edge, as OpenSTA's tags keep them, and where edges meet max keeps the latest and min the earliest. Startpoints are input ports with `set_input_delay` and the clock pins of sequential cells. A port that has a transition and no input delay starts nothing: it has a slew and no arrival. `set_timing_derate` scales cell and net delays here, late for max and early for min.
+
+The lesson "The timing graph: arrival times and slew" shows why the slews must travel on their own (section "Slew travels, and merges at a pin"). Flop ffa launches through c1 and c2 into A of the nand2 g, and o after g drives ffc/D. B of g comes from w, an inv_1 whose input is the port en and which drives 32 flops as well. en has a 0.05 ns transition and no input delay, so no path from en is timed. Its slow edge still reaches g/B, and the B arc gives g/Y a rising slew of 0.0781 ns, where A's own arc gives 0.0344 ns. That slew is g/Y's max slew, so every path through g/Y uses it. o then takes 0.0368 ns instead of 0.0266 ns, and the path through A arrives at ffc/D at 0.4497 ns. With w upsized to inv_4 the B edge is sharper and the same path arrives at 0.4424 ns, although nothing on it changed. `make lesson` prints the report and the table of Timing-graph lesson (in `doc/reports/`), which puts our figures beside the lesson's and OpenSTA's.
+
+## Endpoints and checks
+
+An endpoint is a data pin with a setup or hold arc, or an output port with `set_output_delay`. Clocks are ideal: a clock pin's arrival is the clock edge and its slew is the clock transition. For set-up the capture edge is the first one of the capture clock after the launch, and for hold the one a period before it. The set-up time is looked up at the data pin's slew and the clock pin's slew. Required time is the capture edge less the set-up time or output delay for max, and the hold edge plus the hold time, or less the minimum output delay, for min. Each endpoint reports its worst path over launching edges and data edges. `--paths N` reports up to N endpoints in each path group, the group being the capture clock, in the order the clocks were made, as `report_checks -group_path_count N -endpoint_path_count 1` does.
+
+## Through a pin
+
+The path stored at an endpoint is the worst one, and the edge stored at a merge may come from the other input. In the slew-merge case with SLEEP launched late from a second flop, the stored arrival at the isobufsrc_4's X comes from SLEEP, so tracing back from ffx/D never passes A. `--from`, `--through` and `--to` therefore run the arrival pass again, keeping only arrivals that start at the `--from` pin and have passed the `--through` pins in order, on the same stored delays and slews. The path through A is then found at 0.527 ns against 0.788 ns through SLEEP, with X's slew still the merged one.
+
+## Constants and conditions
+
+`set_case_analysis` values and pins tied to `1'b0` or `1'b1` are carried forward through the cells' `function` in three values. An arc from or into a constant pin is disabled, and so is an arc whose `when` is false under the constants. A constant port keeps its transition as its slew, as OpenSTA does. `set_case_analysis rise` or `fall` lets only that edge through the pin.
+
+## The isolation latch
+
+OpenSTA times `sky130_fd_sc_hd__lpflow_inputisolatch_1` by rules of its own, and we follow them as OpenSTA 3.1.0 applied them to the kit's tt tables (the case `tests/cases/latch` gives the measured figures).
+
+| SLEEP_B | max analysis | min analysis |
+|---|---|---|
+| `set_case_analysis 1` | D→Q passes, at the D arc's delay | no path through the latch |
+| `set_case_analysis 0` | no path | no path |
+| clocked, D before the opening edge | Q launches from SLEEP_B rising; D has a set-up check against the opening edge | Q launches from SLEEP_B rising; D has a hold check against the closing edge a period earlier |
+| clocked, D after the opening edge | would borrow time; not modelled, reported as such | as above |
+| neither | path cut, reported | path cut, reported |
+
+In all of these the slew at Q comes only from the enable arc SLEEP_B→Q, looked up at SLEEP_B's slew, which is the port's transition when SLEEP_B is held and the clock transition when it is clocked. The D→Q arc never sets Q's slew, although its table gives a larger one. The set-up check of a clocked latch is made against the opening edge, with no time borrowed. The report adds OpenSTA's time-borrowing block, whose maximum borrow is the pulse width less the library set-up time. A D that arrives after the opening edge would borrow, which OpenSTA models and we do not, so such a path carries a note and the class stands on the pending list (`timing:latch_borrowing`).
+
+## Lookups off the grid
+
+Every table read outside its grid, every slew above the pin's `max_transition` and every load above the driver's `max_capacitance` is printed by pin after the paths, with the tables that read there, and goes into the JSON's `notes`. An unloaded output is the usual case: the kit's load index starts at 0.5 fF, so a flop output with no load is read by extrapolation, exactly as OpenSTA reads it.
+
+## How it is held to OpenSTA
+
+`reference/opensta.py` runs `tcl/opensta_paths.tcl` in OpenSTA on the same files and returns the same JSON. OpenSTA's own JSON carries four significant digits, so arrivals are read from the points of `find_timing_paths` through `get_property` at six decimals, after `report_wns`, because arrival properties read before timing is updated crash OpenSTA 3.1.0. A pin's arrival property is the worst over every tag, an unclocked input's arrival included, so it is never used as a path figure. Slews come from pin properties, except at the clock pins of sequential cells, whose slew property is zero, and there the clock transition of `report_checks -digits 6` stands. A path that starts at a register begins, in both tools' JSON, at the register's output.
+
+`tests/test_timing_cases.py` times each case with both tools, in both analyses, and fails when any arrival or slew on a reported path differs by more than 0.5 ps, when a point or check is on one side only, or when the startpoints differ. The cases are the lesson's hook netlists (inv_1 and inv_4 driving 1, 32 and 64 sink flops) and its two-flop path, the slew-merge sweep from 1 to 64 loads and its late-SLEEP variant, the latch under its three SDC files, and a generated design of 60 hd and lpflow cells with flops, ports with and without input delay, and a SPEF. The planted fault `tests/faults/fastest_slew_at_merge.patch` keeps the fastest slew at a merge in max analysis, and the slew-merge tests fail on it.
+
+## Known departures
+
+- `set_units` rescales the SDC lines after it. OpenSTA 3.1.0 warns and keeps the library's units, so an SDC whose units differ from the Liberty file's reads differently in the two tools.
+- Clocks of unrelated periods take the first capture edge after the launch, not a search over their common period, and no case has two clocks of different periods (`timing:multi_clock`).
+- Only graph-based analysis is built. The path-based mode that the ngspice path decks need is not (`timing:path_based`).
+- Wires are lumped. The Elmore, two-pole and reduced-pi models plug into the delay pass later (`wire:elmore`, `wire:two_pole`, `wire:reduced_pi`).
+
+## Speed
+
+`scripts/bench_time.py` times both tools on generated designs with a SPEF, cold (empty parsed-Liberty cache) and warm. The run of 2026-12-19 at commit 8911a59, on 8 cores with every process single-threaded, gave:
+
+BENCHMARK_TABLE
+
+The warm target is five times OpenSTA at 10,000 instances.
