@@ -50,7 +50,13 @@ nothing in them was simulated.
        Otherwise the latch cuts the path and the report says so. Paths that
        would borrow are listed.
      - Latch cases against OpenSTA under each of the three SDC set-ups.
-     - Not built yet: ``timing:latch``, ``compare:opensta``,
+     - Fixed as row 13 corrects it. ``test_latch_equals_opensta`` in
+       ``tests/test_timing_cases.py`` holds the latch held open, held closed
+       and clocked to OpenSTA in both analyses, OpenSTA's empty results
+       included, and ``test_latch_that_would_borrow_is_reported_as_such``
+       covers a D after the opening edge. Borrowing set-ups are listed as
+       ``timing:latch_borrowing``. Our own latch in our Liberty is not built
+       yet:
        ``basalt:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present``.
    * - 1.3
      - Slews moved only together with arrivals. In the timing-graph lesson's
@@ -65,8 +71,13 @@ nothing in them was simulated.
        ``-through``. The case figures were corrected (Design of
        basalt-arrival, section Case set).
      - Timing-graph lesson case and slew-merge case against OpenSTA.
-     - Not built yet: ``timing:graph``, ``reader:sdc``,
-       ``case:timing_graph_lesson``, ``case:slew_merge``.
+     - Fixed. ``test_lesson_hook_equals_opensta``,
+       ``test_lesson_figures_at_four_digits`` and
+       ``test_slew_merge_equals_opensta`` in ``tests/test_timing_cases.py``,
+       and ``test_slew_travels_without_an_arrival`` in
+       ``tests/test_timing_pass.py``. The lesson's figures need a 0.05 ns
+       transition on en. At 0.1 ns, inv_4 with 32 sink flops arrives at
+       0.4427 ns in both tools, not 0.4424 ns (Timing-graph lesson report).
    * - 1.4
      - The slew-merge case could not pass the 10% path gate against ngspice.
        The deck holds SLEEP steady, while the graph-based path carries the
@@ -80,8 +91,12 @@ nothing in them was simulated.
        gates and listed.
      - Slew-merge sweep from 1 to 64 loads, with equality to OpenSTA,
        path-based figures against ngspice, and the off-grid report.
-     - Not built yet: ``case:slew_merge``, ``timing:liberty_arcs``,
-       ``reference:paths``, ``compare:opensta``.
+     - Partly fixed. The sweep equals OpenSTA in both analyses
+       (``test_slew_merge_equals_opensta``), and lookups off the grid or past
+       a pin limit are printed by pin
+       (``test_off_grid_and_over_limit_lookups_are_listed_by_pin``). The
+       path-based figures and the ngspice side are not built yet:
+       ``timing:path_based``, ``reference:paths``.
    * - 1.5
      - A driver lookup at total capacitance breaks the 2 ps wire gate inside
        the short-net class as first planned. With clkbufkapwr_2 driving 80 µm
@@ -215,7 +230,12 @@ nothing in them was simulated.
        side input arrives later.
      - The added case, with the path through A reported and compared with
        OpenSTA.
-     - Not built yet: ``timing:through_lost_merge``, ``case:slew_merge``.
+     - Fixed. ``tests/cases/slew_merge/late_sleep.v`` launches SLEEP from a
+       second flop. ``test_late_sleep_through_a_equals_opensta`` and
+       ``test_late_sleep_sets_the_stored_arrival_and_through_a_finds_the_a_path``
+       report the path through A at 0.527 ns against 0.788 ns through SLEEP,
+       equal to OpenSTA, and ``test_through_finds_the_path_a_later_side_input_hides``
+       works the same case by hand on the test tables.
    * - 2.3
      - Nothing bounds the wire slew that the calculator reports. If the wire
        model returned the full ramp length instead of the 20% to 80% time, a
@@ -234,6 +254,71 @@ nothing in them was simulated.
      - Stage comparison of wire slew at each load against ngspice.
      - Not built yet: ``reference:wire_slew``, ``reference:stages``,
        ``wire:two_pole``.
+
+Review of the changed plan
+--------------------------
+
+One fresh reviewer read the Specification, the changed plan and the next
+three pieces of work, and worked cases with OpenSTA 3.1.0, ngspice and short
+scripts. Rows 13 and 14 of that review concern the timing graph and are
+entered here. The others (the two-pole fit, gmin, receiver capacitance, the
+shielding divisor and constraint tables) wait for the work that builds those
+parts.
+
+.. list-table:: Second review, rows on the timing graph
+   :header-rows: 1
+   :widths: 5 30 8 27 14 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 13
+     - Row 1.2's fix does not match what OpenSTA does. With SLEEP_B held
+       at 1 by case analysis, OpenSTA passes D→Q in max analysis only and
+       reports no min path through the latch. Q's slew comes from the enable
+       arc SLEEP_B→Q at the enable's slew, not from D→Q, and taking D→Q's
+       slew instead moves the next arrival by 5.6 ps. With a clock on
+       SLEEP_B and D arriving late, the max path borrows 0.300 ns, and the
+       plan had listed that as unmet inside a gate that may not be listed.
+     - serious
+     - The latch takes OpenSTA's measured rules: D→Q in max only, Q's
+       slew from the enable arc, the clocked case built with D before the
+       opening edge, and borrowing set-ups listed as a class. Measured again
+       here: with a clock on SLEEP_B and D early, OpenSTA passes D→Q in
+       neither analysis and launches Q from SLEEP_B in both, and a held
+       SLEEP_B keeps its port's transition as its slew, so Q's slew is zero
+       only when that port has none.
+     - Latch case under case 1, case 0 and clocked, against OpenSTA at Q and
+       the next output in both analyses, OpenSTA's empty min result
+       included.
+     - Fixed. ``test_latch_equals_opensta`` and
+       ``test_latch_report_equals_opensta_line_for_line``; measured figures
+       in ``tests/cases/latch/README.md``. Borrowing is listed as
+       ``timing:latch_borrowing``.
+   * - 14
+     - OpenSTA's pin properties are not path figures. At an isobufsrc_4
+       output on a clocked path through A, ``arrival_max_fall`` gives the
+       unclocked arrival from SLEEP (0.4788 ns against 0.2173 ns on the
+       path), and the slew property of a flop's clock pin is 0 while the
+       path uses the 0.1 ns clock transition.
+     - serious
+     - Arrivals are read from the points of ``find_timing_paths``, slews
+       from pin properties except at sequential clock pins, where the clock
+       transition of ``report_checks -digits 6`` stands.
+     - A test on that design, and one at a clock pin with a clock
+       transition.
+     - Fixed in ``basalt_arrival.reference.opensta``. The slew-merge case
+       shows the unclocked arrival property above the path (0.6417 ns
+       against 0.4923 ns at 64 loads, ``tests/cases/slew_merge/README.md``),
+       and ``test_pin_arrival_property_is_not_the_path_arrival`` and
+       ``test_clock_pin_takes_the_clock_transition`` in
+       ``tests/test_opensta_reference.py`` cover both readings. A
+       driving cell's delay shows on the port's report line and not in its
+       path point, so the runner takes the report's six digits there
+       (``test_driving_cells_and_derates_equal_opensta``).
 
 Later work that changes the architecture is reviewed in the same way, by one
 fresh reviewer who sees only the Specification and the changed Design of

@@ -10,6 +10,7 @@ from pathlib import Path
 from basalt_arrival.liberty import reader
 from basalt_arrival.liberty.reader import Library, read_liberty
 from basalt_arrival.liberty.table import LibertyError
+from basalt_arrival.liberty.writer import write_atomic
 from basalt_arrival.spice.cache import cache_root
 
 # bump when the library model changes shape
@@ -41,12 +42,5 @@ def load_liberty(path: str | os.PathLike) -> Library:
         return library
 
     library = read_liberty(path)
-    entry.parent.mkdir(parents=True, exist_ok=True)
-    temporary = entry.with_name(f".{entry.name}.{os.getpid()}.tmp")
-    try:
-        temporary.write_bytes(pickle.dumps(library, protocol=pickle.HIGHEST_PROTOCOL))
-        os.replace(temporary, entry)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
+    write_atomic(entry, pickle.dumps(library, protocol=pickle.HIGHEST_PROTOCOL))
     return library

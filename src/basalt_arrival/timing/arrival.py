@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from basalt_arrival.errors import TimingError
 from basalt_arrival.timing.delay import MAX, MIN, Delays
-from basalt_arrival.timing.graph import CELL, NET, Edge, Graph, clock_edge_at_source
+from basalt_arrival.timing.graph import NET, Edge, Graph, clock_edge_at_source
 from basalt_arrival.timing.library import EDGES, FALL, RISE
 
 # launching clock, its edge at the source, and how many -through pins were passed

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from basalt_arrival.errors import TimingError
 from basalt_arrival.liberty.table import Table
-from basalt_arrival.timing.graph import CELL, NET, Graph, is_sequential_clock_pin
+from basalt_arrival.timing.graph import NET, Graph, is_sequential_clock_pin
 from basalt_arrival.timing.library import EDGES, FALL, RISE, Arc
 from basalt_arrival.timing import rails
 

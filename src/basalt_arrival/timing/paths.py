@@ -5,7 +5,6 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from basalt_arrival.errors import TimingError
 from basalt_arrival.timing.arrival import Arrival, Tag, clock_edge_time
 from basalt_arrival.timing.delay import MAX, Delays
 from basalt_arrival.timing.graph import Endpoint, Graph, clock_edge_at_source

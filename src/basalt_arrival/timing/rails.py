@@ -21,23 +21,24 @@ class Side:
 
     @classmethod
     def driver(cls, library: Library, rail: float) -> Side:
-        thresholds = library.thresholds
-        return cls(
-            rail,
-            {"rise": thresholds.output_threshold_pct_rise / 100, "fall": thresholds.output_threshold_pct_fall / 100},
-            {"rise": thresholds.slew_lower_threshold_pct_rise / 100, "fall": thresholds.slew_lower_threshold_pct_fall / 100},
-            {"rise": thresholds.slew_upper_threshold_pct_rise / 100, "fall": thresholds.slew_upper_threshold_pct_fall / 100},
-            library.slew_derate_from_library,
-        )
+        return cls._from(library, rail, "output")
 
     @classmethod
     def receiver(cls, library: Library, rail: float) -> Side:
+        return cls._from(library, rail, "input")
+
+    @classmethod
+    def _from(cls, library: Library, rail: float, side: str) -> Side:
         thresholds = library.thresholds
+
+        def fractions(name: str) -> dict[str, float]:
+            return {edge: getattr(thresholds, f"{name}_{edge}") / 100 for edge in ("rise", "fall")}
+
         return cls(
             rail,
-            {"rise": thresholds.input_threshold_pct_rise / 100, "fall": thresholds.input_threshold_pct_fall / 100},
-            {"rise": thresholds.slew_lower_threshold_pct_rise / 100, "fall": thresholds.slew_lower_threshold_pct_fall / 100},
-            {"rise": thresholds.slew_upper_threshold_pct_rise / 100, "fall": thresholds.slew_upper_threshold_pct_fall / 100},
+            fractions(f"{side}_threshold_pct"),
+            fractions("slew_lower_threshold_pct"),
+            fractions("slew_upper_threshold_pct"),
             library.slew_derate_from_library,
         )
 

@@ -1,14 +1,17 @@
 # basalt-arrival
 
-basalt-arrival will time sky130 paths through the lpflow isolation and keep-alive cells with its own wire models, and hold its numbers against ngspice and OpenSTA. It is meant for people who maintain open PDKs and want to know whether STA numbers on these cells hold.
+basalt-arrival times sky130 paths through the lpflow isolation and keep-alive cells, and holds its numbers against ngspice and OpenSTA. It is meant for people who maintain open PDKs and want to know whether STA numbers on these cells hold.
 
-The transistor-level reference comes first. It characterises the cells from the netlists that `signoff extract` writes from the kit's layouts, with the kit's device models, into our own Liberty (`lib/basalt_lpflow__tt_025C_1v80.lib`). Every number in that file comes from the project's own ngspice runs. At present the library holds `sky130_fd_sc_hd__lpflow_clkinvkapwr_8` and `sky130_fd_sc_hd__lpflow_clkbufkapwr_2` at the typical corner. Everything the specification asks for that is not built yet stands in `signoff/pending`.
+The calculator, `basalt-arrival time`, reads a structural Verilog netlist, SDC and SPEF with any Liberty (the kit's or ours), builds the timing graph, runs one forward pass and traces the worst paths back, printing them as OpenSTA's `report_checks -fields {slew cap}` does. Wires are lumped in this release, and on the case set every arrival and slew equals OpenSTA 3.1.0's within 0.5 ps. Our own wire models come next. The method is set out in Timing graph and arrival times.
+
+The transistor-level reference It characterises the cells from the netlists that `signoff extract` writes from the kit's layouts, with the kit's device models, into our own Liberty (`lib/basalt_lpflow__tt_025C_1v80.lib`). Every number in that file comes from the project's own ngspice runs. At present the library holds `sky130_fd_sc_hd__lpflow_clkinvkapwr_8` and `sky130_fd_sc_hd__lpflow_clkbufkapwr_2` at the typical corner. Everything the specification asks for that is not built yet stands in `signoff/pending`.
 
 ## Commands
 
 ```
-make run     # install, extract the cells, characterise them and run the own gates
-make test    # unit tests, a fresh characterisation, signoff run, the own gates, the pending list
+make run     # install, extract the cells, characterise them, run the own gates, time the lesson case
+make test    # unit tests (the timing cases against OpenSTA among them), a fresh characterisation,
+             # signoff run, the own gates, the pending list
 ```
 
 `make test` prints the wall time of each step and fails if any step fails. CI runs `.ci/run`, which checks the machine tools, installs the Python packages into `.venv` and runs `make test`.
@@ -17,6 +20,7 @@ The steps are subcommands of `basalt-arrival` (in `.venv/bin`), and `basalt-arri
 
 | subcommand | does |
 |---|---|
+| `time --liberty L --verilog V --top T --sdc S [--spef P] [--analysis max\|min] [--from/--through/--to PIN] [--paths N] [--json F]` | times a design and prints its worst paths; `--json` writes the paths and every pin's arrival and slew in seconds and farads |
 | `characterise --corner C --cells ...` | characterises the cells at one corner and writes the corner's Liberty |
 | `unseen-gate` | worst error of every table at the committed unseen points, against 5% or 2 ps |
 | `capacitance-check` | pin capacitance against its second definition, within 10% |
@@ -26,6 +30,8 @@ The steps are subcommands of `basalt-arrival` (in `.venv/bin`), and `basalt-arri
 | `unseen-points` | draws the unseen points again from a library's grids |
 
 `characterise` must be given every cell of the corner's library. A run on fewer cells refuses to write over a library that holds more, and names the cells it would drop, so to build a subset give another `--out` or remove the old file first. After a change that moves the tables, `make update-lib` copies the fresh build over the committed library, which sign-off's `rebuilt` check compares with every new build. When a grid changes, `make unseen-points` draws the unseen points again from the committed library. `scripts/bench_characterise.py` prints the wall time of a characterisation from an empty and from a full cache.
+
+`make lesson` times the hook netlist of the lesson "The timing graph: arrival times and slew" and prints our figures beside the lesson's and OpenSTA's (`scripts/lesson_case.py`, whose output is committed as `doc/reports/timing_lesson.md`). `scripts/generate_design.py` writes a random design of hd and lpflow cells with flops and a SPEF, and `scripts/bench_time.py` times `time` against OpenSTA on generated designs of 1,000 and 10,000 instances.
 
 ## Outputs, time and disk
 
@@ -40,6 +46,7 @@ Everything a run writes goes to `build/`, apart from the virtual environment.
 | `build/characterise/run/workerN/` | `characterise` | each worker's decks and ngspice output, a few MB |
 | `build/cache/` | `characterise` | one small JSON file a deck, keyed by the deck's hash, under 1 MB |
 | `build/signoff/basalt/` | `signoff run` | sign-off's `report.json` and each tool's script and log |
+| `build/cache/liberty/` | `time` | each Liberty file read, pickled under the hash of the file and of the reader, about 7 MB for the kit's tt file; an entry from an older reader is not reused and can be deleted |
 
 `--out` moves the Liberty and `--work` the summary and the run folders. `$BASALT_RUN` moves the run folders when `--work` is not given, and `$BASALT_CACHE` moves the cache. On this 8-core machine a characterisation at tt took 52 s from an empty cache and about 2 s from a full one, and `make test` took 44 s with a full cache. A clean clone held to 2 cores (`taskset -c 0,1`) ran `.ci/run` in 4 min 33 s, 173 s of it characterisation from an empty cache. All three runs are of 2026-12-19. A run stopped with Ctrl-C kills its ngspice processes, writes nothing and exits with 130.
 
@@ -57,7 +64,7 @@ The project's sign-off is the machine's `signoff` command, configured in `signof
 | Yosys | maps a small design with our Liberty |
 | Icarus Verilog 13 | plays SDF back |
 | sky130A at `$PDK_ROOT` | layouts, device models (`libs.tech/combined`), LEF |
-| Python 3.11 or newer | the package, with `liberty-parser`, `numpy`, `scipy`, `tqdm` and `pytest` from PyPI, pinned in `pyproject.toml` |
+| Python 3.11 or newer with Tcl (`tkinter`) | the package, with `liberty-parser`, `pyslang`, `numpy`, `scipy`, `tqdm` and `pytest` from PyPI, pinned in `pyproject.toml`; SDC runs in Python's own Tcl interpreter, and `.ci/run` installs `python3-tk` where it is missing |
 
 Every Python package this part uses is served by PyPI here, so no substitute was needed.
 
@@ -68,10 +75,14 @@ Every Python package this part uses is served by PyPI here, so no substitute was
 | `src/basalt_arrival/liberty/` | Liberty reader, table interpolation, writer |
 | `src/basalt_arrival/spice/` | corner model lines, deck rendering, ngspice runner, result cache |
 | `src/basalt_arrival/characterise/` | cell set-up, grids and refinement, max capacitance, pin capacitance, library assembly, unseen-point gate |
+| `src/basalt_arrival/design/` | Verilog, SDC and SPEF readers, SPEF writer |
+| `src/basalt_arrival/timing/` | timing graph, delay and arrival passes, latch rules, paths, reports |
+| `src/basalt_arrival/reference/` | OpenSTA runs and the path comparison |
+| `tcl/` | the OpenSTA script that reads paths at six decimals |
 | `decks/` | SPICE deck templates |
 | `lib/` | committed Liberty, rebuilt and compared by sign-off |
 | `signoff/` | sign-off configuration, the locked limits copy, the pending list |
-| `tests/` | unit tests; `tests/cases/` holds inputs the project writes |
+| `tests/` | unit tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted patches |
 | `doc/` | method notes, the design review table, reports |
 
-Bulk output goes to `build/` and is never committed. The project's own design is set out in Design of basalt-arrival, and the characterisation method in Characterisation.
+Bulk output goes to `build/` and is never committed. The project's own design is set out in Design of basalt-arrival, the characterisation method in Characterisation and the calculator in Timing graph and arrival times.

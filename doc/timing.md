@@ -74,8 +74,11 @@ Every table read outside its grid, every slew above the pin's `max_transition` a
 
 ## Speed
 
-`scripts/bench_time.py` times both tools on generated designs with a SPEF, cold (empty parsed-Liberty cache) and warm. The run of 2026-12-19 at commit 8911a59, on 8 cores with every process single-threaded, gave:
+`scripts/bench_time.py` times both tools on generated designs with a SPEF, cold (empty parsed-Liberty cache) and warm (the same command again). Its run of 2026-12-19 at commit 0d01231 gave the figures below. It ran on this 8-core machine with every process single-threaded, while other single-threaded jobs ran beside it.
 
-BENCHMARK_TABLE
+| instances | ours cold (s) | ours warm (s) | OpenSTA cold (s) | OpenSTA warm (s) | warm ratio |
+|---|---|---|---|---|---|
+| 1,000 | 20.1 | 2.6 | 1.3 | 0.9 | 2.9 |
+| 10,000 | 28.8 | 9.1 | 2.6 | 2.5 | 3.6 |
 
-The warm target is five times OpenSTA at 10,000 instances.
+The target is a warm ratio within 5 at 10,000 instances. A cold run spends about 20 s parsing the kit's Liberty once. Of a warm run at 10,000 instances, reading the SPEF takes about a third.
