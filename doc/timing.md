@@ -81,4 +81,4 @@ Every table read outside its grid, every slew above the pin's `max_transition` a
 | 1,000 | 20.1 | 2.6 | 1.3 | 0.9 | 2.9 |
 | 10,000 | 28.8 | 9.1 | 2.6 | 2.5 | 3.6 |
 
-The target is a warm ratio within 5 at 10,000 instances. A cold run spends about 20 s parsing the kit's Liberty once. Of a warm run at 10,000 instances, reading the SPEF takes about a third.
+The target is a warm ratio within 5 at 10,000 instances. A cold run spends about 20 s parsing the kit's Liberty once.
