@@ -295,7 +295,7 @@ parts.
        the next output in both analyses, OpenSTA's empty min result
        included.
      - Fixed. ``test_latch_equals_opensta`` and
-       ``test_latch_report_equals_opensta_line_for_line``; measured figures
+       ``test_report_equals_opensta_line_for_line``; measured figures
        in ``tests/cases/latch/README.md``. Borrowing is listed as
        ``timing:latch_borrowing``.
    * - 14

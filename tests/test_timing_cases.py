@@ -124,10 +124,20 @@ def test_latch_equals_opensta(sdc, analysis):
     assert_equal(ours, theirs)
 
 
-def test_latch_report_equals_opensta_line_for_line():
-    ours = analyse(design("latch", "design.v", "latch", "clocked.sdc"), "max", paths=5).report()
-    theirs = run_opensta(KIT, CASES / "latch" / "design.v", "latch", CASES / "latch" / "clocked.sdc",
-                         analysis="max", paths=5)["report"]
+REPORTS = [
+    ("latch", "design.v", "latch", "clocked.sdc", "max", (), None, 5),
+    ("latch", "design.v", "latch", "clocked.sdc", "min", (), None, 5),
+    ("timing_graph_lesson", "hook_inv_1_32.v", "hook", "constraints.sdc", "max", ("g/A",), "ffc/D", 1),
+    ("drive_derate", "design.v", "drive_derate", "constraints.sdc", "min", (), None, 5),
+]
+
+
+@pytest.mark.parametrize("folder, netlist, top, sdc, analysis, through, to_pin, paths", REPORTS)
+def test_report_equals_opensta_line_for_line(folder, netlist, top, sdc, analysis, through, to_pin, paths):
+    ours = analyse(design(folder, netlist, top, sdc), analysis, None, through, to_pin, paths).report()
+    base = CASES / folder
+    theirs = run_opensta(KIT, base / netlist, top, base / sdc, analysis=analysis, through=through,
+                         to_pin=to_pin, paths=paths)["report"]
     ours_lines = [line for line in ours.splitlines() if line.strip() and not line.startswith("Warning")]
     theirs_lines = [line for line in theirs.splitlines() if line.strip()]
     assert ours_lines == theirs_lines
