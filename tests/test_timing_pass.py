@@ -209,3 +209,15 @@ def test_when_condition_under_a_constant_side_input(b_value, out_edge, delay):
     other = "fall" if out_edge == "rise" else "rise"
     assert [entry.time for entry in at_x[out_edge].values()] == [pytest.approx(delay * NS)]
     assert not at_x[other]
+
+
+@pytest.mark.parametrize("edge, y_edge", [("rise", "fall"), ("fall", "rise")])
+def test_case_analysis_edge_lets_one_edge_through(edge, y_edge):
+    # a may only rise (or only fall); through the inverting nand Y then only falls (or rises)
+    design, constraints = merge_design(0.2, 0.1, None, 0.5)
+    constraints.case_analysis = {"a": edge}
+    graph, delays = timed(design, constraints)
+    arrivals = propagate_arrivals(graph, delays, constraints, "max")
+    at_a, at_y = arrivals[graph.pin("a")], arrivals[graph.pin("g/Y")]
+    assert at_a[edge] and not at_a[y_edge]
+    assert at_y[y_edge] and not at_y[edge]
