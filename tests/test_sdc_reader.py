@@ -333,7 +333,6 @@ BAD_COMMANDS = [
     ("set_input_delay 1 -clock_fall a", "set_input_delay: -clock_fall needs -clock"),
     ("set_input_delay 1 -clock nothere a", "set_input_delay: no clock matches nothere"),
     ("set_input_delay 1 -clock {clk virt} a", "set_input_delay: -clock names 2 clocks, one expected"),
-    ("set_input_delay 1 -clock clk clk", "set_input_delay: clk is a source of clock clk"),
     ("set_input_delay 1 -clock clk -min -max a", "set_input_delay: both -min and -max given"),
     ("set_input_delay 1 -clock clk -r a", "set_input_delay: -r could be -rise, -reference_pin"),
     ("set_input_delay 1 -clock clk -level_sensitive a", "set_input_delay: unknown option -level_sensitive"),
@@ -392,6 +391,16 @@ def test_bad_command(netlist, tmp_path, command, message):
     path = tmp_path / "bad.sdc"
     path.write_text(PREAMBLE + command + "\n")
     fails(path, netlist, 3, message)
+
+
+def test_input_delay_on_the_clock_source_is_skipped_with_a_warning(netlist, tmp_path):
+    # as OpenSTA's warning 441: all_inputs holds the clock port too
+    path = tmp_path / "all_inputs.sdc"
+    path.write_text(PREAMBLE + "set_input_delay 1 -clock clk [all_inputs]\n")
+    constraints = read_sdc(path, netlist, CELLS)
+    assert "clk" not in constraints.input_delays
+    assert "a" in constraints.input_delays
+    assert constraints.warnings == [f"{path}, line 3: set_input_delay: clk is a source of clock clk, skipped"]
 
 
 # each limit met exactly

@@ -138,7 +138,7 @@ def test_report_equals_opensta_line_for_line(folder, netlist, top, sdc, analysis
     base = CASES / folder
     theirs = run_opensta(KIT, base / netlist, top, base / sdc, analysis=analysis, through=through,
                          to_pin=to_pin, paths=paths)["report"]
-    ours_lines = [line for line in ours.splitlines() if line.strip() and not line.startswith("Warning")]
+    ours_lines = [line for line in ours.splitlines() if line.strip() and not line.startswith(("Warning:", "Note:"))]
     theirs_lines = [line for line in theirs.splitlines() if line.strip()]
     assert ours_lines == theirs_lines
 
@@ -162,15 +162,23 @@ def test_generated_design_with_spef_equals_opensta(generated, analysis):
     assert_equal(ours, theirs)
 
 
-def test_latch_that_would_borrow_is_reported_as_such():
-    ours = analyse(design("latch", "design.v", "latch", "borrowing.sdc"), "max", None, (), "lat/D")
+@pytest.mark.parametrize("analysis", ["max", "min"])
+def test_latch_that_borrows_equals_opensta(analysis):
+    ours, theirs = both_tools("latch", "design.v", "latch", "borrowing.sdc", analysis, paths=5)
+    assert_equal(ours, theirs)
+
+
+def test_latch_borrow_equals_opensta_figure():
+    ours = analyse(design("latch", "design.v", "latch", "borrowing.sdc"), "max", None, (), "lat/D").report()
     theirs = run_opensta(KIT, CASES / "latch" / "design.v", "latch", CASES / "latch" / "borrowing.sdc",
-                         analysis="max", to_pin="lat/D")
-    # OpenSTA borrows here; we do not model it and must say so
-    borrowed = [line for line in theirs["report"].splitlines() if line.startswith("actual time borrow")]
-    assert borrowed and float(borrowed[0].split()[-1]) > 0
-    assert ours.paths[0].notes == ["time borrowing is not modelled: D arrives after the latch opens"]
-    assert "time borrowing is not modelled" in ours.report()
+                         analysis="max", to_pin="lat/D")["report"]
+
+    def borrowed(text):
+        return [line for line in text.splitlines() if line.startswith("actual time borrow")]
+
+    # D arrives 0.14 ns after the 0.2 ns opening edge
+    assert borrowed(theirs) and float(borrowed(theirs)[0].split()[-1]) > 0.1
+    assert borrowed(ours) == borrowed(theirs)
 
 
 @pytest.mark.parametrize("analysis", ["max", "min"])

@@ -221,3 +221,40 @@ def test_case_analysis_edge_lets_one_edge_through(edge, y_edge):
     at_a, at_y = arrivals[graph.pin("a")], arrivals[graph.pin("g/Y")]
     assert at_a[edge] and not at_a[y_edge]
     assert at_y[y_edge] and not at_y[edge]
+
+
+def candidate(slack, arrival):
+    from basalt_arrival.timing.arrival import Arrival
+    from basalt_arrival.timing.paths import _Candidate
+    return _Candidate(slack * NS, "rise", ("clk", "rise", 0), Arrival(arrival * NS), 0.0, "clk", "rise", 0.0,
+                      "setup", 0.0, "clk")
+
+
+@pytest.mark.parametrize("analysis, first, second, expected", [
+    # smaller slack wins, in both orders
+    ("max", (0.1, 0.5), (0.2, 0.9), 0),
+    ("max", (0.2, 0.9), (0.1, 0.5), 1),
+    # equal slack, as a latch borrowing to zero: later arrival for max, earlier for min, in both orders
+    ("max", (0.0, 0.3), (0.0, 0.4), 1),
+    ("max", (0.0, 0.4), (0.0, 0.3), 0),
+    ("min", (0.0, 0.3), (0.0, 0.4), 0),
+    ("min", (0.0, 0.4), (0.0, 0.3), 1),
+])
+def test_worst_path_choice(analysis, first, second, expected):
+    from basalt_arrival.timing.paths import _worse
+    entries = [candidate(*first), candidate(*second)]
+    worst = None
+    for entry in entries:
+        if _worse(entry, worst, analysis):
+            worst = entry
+    assert worst is entries[expected]
+
+
+def test_when_naming_a_pin_the_cell_lacks_fails(tmp_path):
+    from basalt_arrival.liberty.reader import read_liberty
+    from basalt_arrival.timing.library import Libraries
+    from timing_helpers import CELLS
+    broken = tmp_path / "cells.lib"
+    broken.write_text(CELLS.read_text().replace('when : "!B";', 'when : "!Q";'))
+    with pytest.raises(TimingError, match=r"cells\.lib: cell xorgate, pin X, timing from A: when '!Q' names Q"):
+        Libraries([read_liberty(broken)]).cell("xorgate")

@@ -93,6 +93,7 @@ class Constraints:
     net_loads: dict[str, dict[str, float]] = field(default_factory=dict)
     derates: dict[tuple[str, str, str, str], float] = field(default_factory=dict)
     case_analysis: dict[str, str] = field(default_factory=dict)
+    warnings: list[str] = field(default_factory=list)
     time_unit: float = 1e-9
     capacitance_unit: float = 1e-12
 
@@ -605,8 +606,13 @@ class _Reader:
 
         for kind, pin in pins:
             self.port_direction(command, kind, pin, directions)
-            if clock is not None and pin in self.constraints.clocks[clock].sources:
-                raise _Problem(f"{command}: {pin} is a source of clock {clock}")
+        # as OpenSTA: a delay on a clock's own source is skipped with a warning
+        skipped = [pin for _, pin in pins if clock is not None and pin in self.constraints.clocks[clock].sources]
+        for pin in skipped:
+            self.constraints.warnings.append(
+                f"{self.command_location}: {command}: {pin} is a source of clock {clock}, skipped"
+            )
+        pins = [(kind, pin) for kind, pin in pins if pin not in skipped]
 
         for _, pin in pins:
             entries = table.setdefault(pin, [])

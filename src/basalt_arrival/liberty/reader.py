@@ -149,6 +149,8 @@ class Cell:
     pg_pins: dict[str, PgPin] = field(default_factory=dict)
     pins: dict[str, Pin] = field(default_factory=dict)
     sequential: Sequential | None = None
+    # latch_posedge and the like, for integrated clock gates
+    clock_gating: str | None = None
 
     def pin(self, name: str) -> Pin:
         try:
@@ -564,7 +566,8 @@ class _Reader:
             raise self.error("cell", "cell has no name")
         name = self.as_text(group.args[0], "cell")
         where = f"cell {name}"
-        cell = Cell(name=name, area=self.number(group, "area", where))
+        cell = Cell(name=name, area=self.number(group, "area", where),
+                    clock_gating=self.text(group, "clock_gating_integrated_cell", where))
         for pg_group in group.get_groups("pg_pin"):
             pg_name = self.as_text(pg_group.args[0], where) if pg_group.args else ""
             pg_where = f"{where}, pg_pin {pg_name}"

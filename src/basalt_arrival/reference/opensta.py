@@ -31,14 +31,16 @@ class OpenStaError(BasaltError):
 
 def run_opensta(liberties, verilog, top: str, sdc, spef=None, analysis: str = "max",
                 from_pin: str | None = None, through: Iterable[str] = (), to_pin: str | None = None,
-                paths: int = 1, work_dir=None) -> dict:
+                paths: int = 1, work_dir=None, expected_warnings: Iterable[str] = ()) -> dict:
     """Time one selection with `sta` and return its checks, pins and report.
 
     Times are in seconds and capacitances in farads. `paths` is the number of
     paths in the group, one per endpoint. Every sta message, a crash, a
     missing section or a figure that does not agree with its second reading
-    raises OpenStaError; a search that finds no path returns no checks.
+    raises OpenStaError, but for warnings whose number is in expected_warnings;
+    a search that finds no path returns no checks.
     """
+    expected = tuple(str(number) for number in expected_warnings)
     liberties = _paths(liberties, "Liberty")
     verilog = _paths(verilog, "Verilog")
     sdc = _paths([sdc], "SDC")[0]
@@ -66,10 +68,10 @@ def run_opensta(liberties, verilog, top: str, sdc, spef=None, analysis: str = "m
 
     if work_dir is None:
         with tempfile.TemporaryDirectory(prefix="basalt-opensta-") as folder:
-            return _run(Path(folder), "\n".join(lines) + "\n", analysis)
+            return _run(Path(folder), "\n".join(lines) + "\n", analysis, expected)
     folder = Path(work_dir)
     folder.mkdir(parents=True, exist_ok=True)
-    return _run(folder, "\n".join(lines) + "\n", analysis)
+    return _run(folder, "\n".join(lines) + "\n", analysis, expected)
 
 
 def _paths(files, kind: str) -> list[str]:
@@ -92,7 +94,7 @@ def _tcl_word(text: str) -> str:
     return re.sub(r'([\\{}\[\]$";\s#])', r"\\\1", text)
 
 
-def _run(folder: Path, script: str, analysis: str) -> dict:
+def _run(folder: Path, script: str, analysis: str, expected: tuple[str, ...] = ()) -> dict:
     script_path = folder / "opensta_run.tcl"
     script_path.write_text(script)
     command = ["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", script_path.name]
@@ -113,10 +115,10 @@ def _run(folder: Path, script: str, analysis: str) -> dict:
         raise OpenStaError(f"{where}: sta exited {completed.returncode}: {tail}")
     if completed.stderr.strip():
         raise OpenStaError(f"{where}: sta wrote to stderr: {completed.stderr.strip().splitlines()[0]}")
-    return parse_output(completed.stdout, analysis, where=where)
+    return parse_output(completed.stdout, analysis, where=where, expected=expected)
 
 
-def parse_output(text: str, analysis: str, where: str = "OpenSTA output") -> dict:
+def parse_output(text: str, analysis: str, where: str = "OpenSTA output", expected: tuple[str, ...] = ()) -> dict:
     """Read the lines that tcl/opensta_paths.tcl prints."""
     tcl = tkinter.Tcl()
     sections: dict[str, list[str]] = {}
@@ -131,6 +133,8 @@ def parse_output(text: str, analysis: str, where: str = "OpenSTA output") -> dic
                 sections[section].append(line)
             continue
         if MESSAGE_LINE.match(line):
+            if any(line.strip().startswith(f"Warning {code}:") for code in expected):
+                continue
             raise OpenStaError(f"{where}, output line {number}: {line.strip()}")
         if line.startswith("basalt begin "):
             section = line.split()[2]
@@ -276,7 +280,22 @@ def _checks(records, detail, pins, clock_pins, analysis, time_scale, capacitance
             raise OpenStaError(f"{where}, output line {number}: path ends at {points[-1]['pin']}, not {endpoint}")
 
         source_path = []
-        for number_in_path, (point, line) in enumerate(zip(points, _match_report(block, points, clock_pins, where))):
+        lines = _match_report(block, points, clock_pins, where)
+        # a hold path whose report OpenSTA moves by whole periods: one offset on every line
+        offset = 0.0 if lines[-1] is None else lines[-1]["time"] - points[-1]["arrival"]
+        if abs(offset) < ROUNDING or not all(
+            _agree(line["time"] - offset, point["arrival"], 1.0) for point, line in zip(points, lines) if line is not None
+        ):
+            offset = 0.0
+        lines = [None if line is None else dict(line, time=line["time"] - offset) for line in lines]
+        for number_in_path, (point, line) in enumerate(zip(points, lines)):
+            if line is None:
+                pin, edge = point["pin"], point["edge"]
+                slew = pins.get(pin, {}).get(analysis, {}).get(edge, {}).get("slew")
+                if slew is None:
+                    raise OpenStaError(f"{where}: no slew property for {pin}")
+                source_path.append({"pin": pin, "edge": edge, "arrival": _si(point["arrival"], time_scale), "slew": slew})
+                continue
             pin, edge = point["pin"], point["edge"]
             slew = pins.get(pin, {}).get(analysis, {}).get(edge, {}).get("slew")
             if slew is None:
@@ -313,7 +332,7 @@ def _checks(records, detail, pins, clock_pins, analysis, time_scale, capacitance
     # clock transitions at the launching clock pins, as report_checks prints them
     for block in blocks:
         for line in block:
-            if line["pin"] in clock_pins:
+            if line.get("pin") in clock_pins:
                 reported = line["slew"] * time_scale
                 transition = clock_pins[line["pin"]][line["edge"]]
                 if not _agree(reported, transition, time_scale):
@@ -345,6 +364,10 @@ def _report_blocks(lines: list[str], where: str) -> list[list[dict]]:
             blocks.append(block)
             block = None
             continue
+        if line.strip().endswith("clock network delay"):
+            # a clock used as data: its points are folded into this line
+            block.append({"folded": True})
+            continue
         match = REPORT_PIN_LINE.match(line)
         if match:
             numbers = [float(value) for value in match["numbers"].split()]
@@ -360,15 +383,25 @@ def _report_blocks(lines: list[str], where: str) -> list[list[dict]]:
 
 def _match_report(block, points, clock_pins, where):
     """The report line of each point; lines before the first point must be clock pins."""
+    folded = any(line.get("folded") for line in block)
+    block = [line for line in block if not line.get("folded")]
     matched, position = [], 0
     for point in points:
         start, wanted = position, (point["pin"], point["edge"])
         while position < len(block) and (block[position]["pin"], block[position]["edge"]) != wanted:
             position += 1
         if position == len(block):
+            if folded:
+                matched.append(None)
+                position = start
+                continue
             raise OpenStaError(f"{where}: {point['pin']} {point['edge']} is not in the detail report")
         skipped = block[start:position]
-        if skipped and (matched or any(line["pin"] not in clock_pins for line in skipped)):
+        matched_lines = [line for line in matched if line is not None]
+        # before the first point: a register's clock pin, or the D of a latch that gives the path its time
+        instance = point["pin"].rpartition("/")[0]
+        if skipped and (matched_lines or any(line["pin"] not in clock_pins and line["pin"].rpartition("/")[0] != instance
+                                       for line in skipped)):
             raise OpenStaError(f"{where}: report line for {skipped[0]['pin']} is not a point of the path")
         matched.append(block[position])
         position += 1

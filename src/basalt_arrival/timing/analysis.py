@@ -12,7 +12,7 @@ from basalt_arrival.timing.arrival import propagate_arrivals, startpoints
 from basalt_arrival.timing.delay import MAX, Delays, compute_delays
 from basalt_arrival.timing.graph import Graph
 from basalt_arrival.timing.library import Libraries
-from basalt_arrival.timing.paths import PathEnd, find_path_ends
+from basalt_arrival.timing.paths import PathEnd, checked_without_arrival, find_path_ends
 from basalt_arrival.timing.report import format_report, to_json
 
 WIRE_MODELS = ("lumped",)
@@ -99,6 +99,12 @@ def analyse(
         restricted = propagate_arrivals(graph, design.delays, design.constraints, analysis, start, through_pins)
     ends = find_path_ends(graph, design.delays, restricted, design.constraints, analysis, len(through_pins), end, paths)
 
+    notes += [f"Warning: {warning}" for warning in design.constraints.warnings]
     notes += [f"Warning: latch {name} cut: its enable is neither constant nor clocked" for name in graph.cut_latches]
+    unreached = checked_without_arrival(graph, full, analysis)
+    if unreached:
+        shown = ", ".join(unreached[:10]) + (f" and {len(unreached) - 10} more" if len(unreached) > 10 else "")
+        notes.append(f"Note: {len(unreached)} clocked data pins with a {'setup' if analysis == MAX else 'hold'} "
+                     f"check have no {analysis} arrival and are not checked: {shown}")
     notes += [f"Warning: {lookup.pin}: {lookup.what}" for lookup in design.delays.lookups]
-    return Result(design, analysis, ends[:paths], {analysis: full}, notes)
+    return Result(design, analysis, ends, {analysis: full}, notes)

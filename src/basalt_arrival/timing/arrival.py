@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from basalt_arrival.errors import TimingError
@@ -18,20 +19,84 @@ class Arrival:
     time: float
     previous: tuple[int, str, Tag] | None = None
     edge: Edge | None = None
+    # a latch output timed from its D: D's pin, edge and the time given to it
+    borrowed: tuple[int, str, float] | None = None
+
+
+@dataclass(frozen=True)
+class LatchWindow:
+    """One enable pulse of a clocked latch, for the D arriving on a given launch."""
+
+    clock: str
+    opening: float
+    closing: float
+    setup: float
+    # the opening edge at the clock's source
+    opening_edge: str
+    closing_edge: str
+    inverted: bool
+
+    @property
+    def max_borrow(self) -> float:
+        return self.closing - self.setup - self.opening
 
 
 def clock_edge_time(clock, edge: str) -> float:
     return clock.waveform[0] if edge == RISE else clock.waveform[1]
 
 
+def capture_times(launch_clock, launch_edge: str, capture_clock, capture_edge: str) -> tuple[float, float]:
+    """The set-up capture edge is the first one after the launch; the hold edge one period before it."""
+    launch = clock_edge_time(launch_clock, launch_edge)
+    first = clock_edge_time(capture_clock, capture_edge)
+    period = capture_clock.period
+    steps = math.floor((launch - first) / period + 1e-9) + 1
+    setup = first + steps * period
+    return setup, setup - period
+
+
+def latch_windows(graph: Graph, delays: Delays, constraints, endpoint, data_edge: str, tag: Tag) -> list[LatchWindow]:
+    """The pulse a D launched by tag falls into: it closes at the set-up capture edge."""
+    check = endpoint.check
+    table = check.table(data_edge)
+    if table is None:
+        return []
+    slews = delays.slews[MAX]
+    setup = table.lookup({
+        "related_pin_transition": slews[endpoint.clock_pin][check.clock_edge],
+        "constrained_pin_transition": slews[endpoint.pin][data_edge],
+    }) * constraints.derates.get(("cell_check", "data", data_edge, "late"), 1.0)
+    clocks = constraints.clocks
+    windows = []
+    for reach in graph.clocks.get(endpoint.clock_pin, []):
+        clock = clocks[reach.clock]
+        closing_edge = clock_edge_at_source(check.clock_edge, reach.inverted)
+        opening_edge = FALL if closing_edge == RISE else RISE
+        closing, _ = capture_times(clocks[tag[0]], tag[1], clock, closing_edge)
+        first = clock_edge_time(clock, opening_edge)
+        opening = first + (math.ceil((closing - first) / clock.period - 1e-9) - 1) * clock.period
+        windows.append(LatchWindow(reach.clock, opening, closing, setup, opening_edge, closing_edge, reach.inverted))
+    return windows
+
+
 def derate(constraints, kind: str, edge: str, analysis: str) -> float:
+    """Derate by the arc's input edge, as OpenSTA applies -rise and -fall."""
     if constraints is None:
         return 1.0
     return constraints.derates.get((kind, "data", edge, "late" if analysis == MAX else "early"), 1.0)
 
 
+def clock_sources(graph: Graph, constraints) -> dict[int, list[str]]:
+    sources: dict[int, list[str]] = {}
+    if constraints is not None:
+        for name, clock in constraints.clocks.items():
+            for pin_name in clock.sources:
+                sources.setdefault(graph.pin(pin_name), []).append(name)
+    return sources
+
+
 def startpoints(graph: Graph, delays: Delays, constraints) -> set[int]:
-    starts = set(delays.clock_pins)
+    starts = set(delays.clock_pins) | set(clock_sources(graph, constraints))
     if constraints is not None:
         for name, entries in constraints.input_delays.items():
             if any(entry.clock is not None for entry in entries):
@@ -86,6 +151,15 @@ def propagate_arrivals(
                     drive_delay = drive.get(edge, 0.0) * derate(constraints, "cell_delay", edge, analysis)
                     offer(pin, edge, tag, Arrival(base + value + drive_delay))
 
+    # a clock used as data starts at its source, at its edges
+    for pin, names in clock_sources(graph, constraints).items():
+        if (start is not None and pin != start) or pin in delays.clock_pins:
+            continue
+        for name in names:
+            for edge in EDGES:
+                time = clock_edge_time(clocks[name], edge)
+                offer(pin, edge, (name, edge, stage_at(pin, 0)), Arrival(time))
+
     # clock pins of sequential cells, ideal clocks
     for pin in delays.clock_pins:
         if start is not None and pin != start:
@@ -100,16 +174,32 @@ def propagate_arrivals(
         raise TimingError(f"{graph.names[start]} is not a startpoint")
 
     edge_delays = delays.delays[analysis]
+    borrowing = _borrowing_latches(graph) if analysis == MAX and constraints is not None else {}
     for pin in graph.order:
         at_pin = arrivals[pin]
         if at_pin is None:
             continue
-        in_clock_network = pin in graph.clocks
+        # a D that arrives while its latch is open passes on to Q, launched by the opening edge
+        for endpoint, latch_edge in borrowing.get(pin, ()):
+            table = edge_delays.get(latch_edge.number, {})
+            for (in_edge, out_edge), delay in table.items():
+                for tag, arrival in at_pin[in_edge].items():
+                    for window in latch_windows(graph, delays, constraints, endpoint, in_edge, tag):
+                        if arrival.time <= window.opening:
+                            continue
+                        given = min(arrival.time, window.opening + window.max_borrow)
+                        delay_here = delay * derate(constraints, "cell_delay", in_edge, analysis)
+                        target = latch_edge.target
+                        new_tag = (window.clock, window.opening_edge, stage_at(target, stage_at(pin, 0)))
+                        offer(target, out_edge, new_tag,
+                              Arrival(given + delay_here, None, latch_edge, (pin, in_edge, given)))
+        is_clock_pin = pin in delays.clock_pins
         for edge in graph.fanout[pin]:
-            if edge.disabled:
+            if edge.disabled or edge.target in delays.clock_pins:
                 continue
             arc = edge.arc
-            if in_clock_network and (arc is None or not arc.launch):
+            # register clock pins launch and nothing else; launch arcs start only at them
+            if is_clock_pin and (arc is None or not arc.launch) or arc is not None and arc.launch and not is_clock_pin:
                 continue
             if arc is not None and arc.latch_data and analysis == MIN:
                 continue
@@ -118,12 +208,28 @@ def propagate_arrivals(
                 continue
             kind = "net_delay" if edge.kind == NET else "cell_delay"
             target = edge.target
+            allowed = edge.transitions
             for (in_edge, out_edge), delay in table.items():
                 sources = at_pin[in_edge]
-                if not sources:
+                if not sources or allowed is not None and (in_edge, out_edge) not in allowed:
                     continue
-                delay *= derate(constraints, kind, out_edge, analysis)
+                delay *= derate(constraints, kind, in_edge, analysis)
                 for tag, arrival in sources.items():
                     new_tag = (tag[0], tag[1], stage_at(target, tag[2]))
                     offer(target, out_edge, new_tag, Arrival(arrival.time + delay, (pin, in_edge, tag), edge))
     return arrivals
+
+
+def _borrowing_latches(graph: Graph) -> dict[int, list]:
+    """D pins of clocked latches: their set-up check and their D to Q edge."""
+    found: dict[int, list] = {}
+    setups = {endpoint.pin: endpoint for endpoint in graph.checks if endpoint.check.kind == "setup"
+              and not endpoint.check.asynchronous}
+    for edge in graph.edges:
+        arc = edge.arc
+        if arc is None or not arc.latch_data or graph.instance[edge.source] not in graph.clocked_latches:
+            continue
+        endpoint = setups.get(edge.source)
+        if endpoint is not None:
+            found.setdefault(edge.source, []).append((endpoint, edge))
+    return found

@@ -115,7 +115,7 @@ def compute_delays(graph: Graph, constraints, parasitics=None, analyses=ANALYSES
             if _is_driver(graph, pin):
                 loads[pin] = {edge: _load(graph, pin, edge, analysis, constraints, parasitics) for edge in EDGES}
 
-            if pin in graph.clocks:
+            if pin in result.clock_pins:
                 slews[pin] = {
                     edge: pick(
                         _clock_transition(clocks[reach.clock], edge, reach.inverted, analysis)
@@ -156,7 +156,9 @@ def _clock_transition(clock, edge: str, inverted: bool, analysis: str) -> float:
 
 
 def _load(graph: Graph, driver: int, edge: str, analysis: str, constraints, parasitics) -> float:
-    total = 0.0
+    # the driver's own pin capacitance counts too (a three-state output has one)
+    view = graph.view[driver]
+    total = 0.0 if view is None else view.capacitances[graph.library_pin[driver]][edge]
     for net_edge in graph.fanout[driver]:
         if net_edge.kind != NET:
             continue
@@ -170,10 +172,12 @@ def _load(graph: Graph, driver: int, edge: str, analysis: str, constraints, para
         total += constraints.port_loads.get(graph.names[driver], {}).get(analysis, 0.0)
     net = graph.net[driver]
     if net is not None:
-        if constraints is not None:
-            total += constraints.net_loads.get(net, {}).get(analysis, 0.0)
+        # a net's set_load stands in for its parasitics, as in OpenSTA
+        net_load = constraints.net_loads.get(net, {}).get(analysis) if constraints is not None else None
         network = parasitics.nets.get(net) if parasitics is not None else None
-        if network is not None:
+        if net_load is not None:
+            total += net_load
+        elif network is not None:
             total += network.total_capacitance
     return total
 
@@ -249,15 +253,17 @@ def _net_transfer(graph: Graph, driver: int, load: int, edge: str, slew: float) 
 
 
 def _cell_output(graph, pin, analysis, pick, slews, loads, delays, notes) -> dict[str, float]:
+    """Every arc's delay, and the merged slew over every arc.
+
+    Constants and when conditions only take arcs out of the arrival pass, as in OpenSTA,
+    so a disabled arc still sets the slew. A latch's D to Q never does: Q's slew
+    comes from its enable arc.
+    """
     merged: dict[str, float] = {}
     load = loads.get(pin) or {RISE: 0.0, FALL: 0.0}
     name = graph.names[pin]
     for edge in graph.fanin[pin]:
         arc: Arc = edge.arc
-        # a latch's Q takes its slew from the enable arc, even with the enable held
-        enable_held = arc.launch and edge.disabled and edge.source in graph.constants and pin not in graph.constants
-        if edge.disabled and not enable_held:
-            continue
         own = {}
         for in_edge, out_edge in arc.transitions:
             delay_table, slew_table = arc.tables(out_edge)
@@ -265,14 +271,13 @@ def _cell_output(graph, pin, analysis, pick, slews, loads, delays, notes) -> dic
                 continue
             in_slew = slews[edge.source][in_edge]
             where = f"{arc.cell} {arc.from_pin}->{arc.to_pin}"
-            if not enable_held:
-                own[(in_edge, out_edge)] = lookup(delay_table, in_slew, load[out_edge], name, where, notes)
-            if slew_table is None or arc.latch_data:
+            own[(in_edge, out_edge)] = lookup(delay_table, in_slew, load[out_edge], name, where, notes)
+            if arc.latch_data:
                 continue
-            slew = lookup(slew_table, in_slew, load[out_edge], name, where, notes)
+            # an arc with no transition table gives a zero slew, as in OpenSTA
+            slew = 0.0 if slew_table is None else lookup(slew_table, in_slew, load[out_edge], name, where, notes)
             merged[out_edge] = slew if out_edge not in merged else pick(merged[out_edge], slew)
-        if not enable_held:
-            delays[edge.number] = own
+        delays[edge.number] = own
     return {edge: merged.get(edge, 0.0) for edge in EDGES}
 
 

@@ -21,6 +21,8 @@ class Edge:
     kind: str
     arc: Arc | None = None
     disabled: bool = False
+    # (input edge, output edge) pairs left under constants, where fewer than the arc's
+    transitions: tuple[tuple[str, str], ...] | None = None
 
 
 @dataclass(eq=False)
@@ -216,20 +218,65 @@ def propagate_constants(graph: Graph, case_analysis: dict[str, str]) -> None:
             values[pin] = result
     graph.constants = values
 
-    # arcs off a constant, into a constant, or under a false when
+    # arcs off a constant, into a constant, under a false when, or against the function
     for edge in graph.edges:
         if edge.source in values or edge.target in values:
             edge.disabled = True
             continue
         arc = edge.arc
-        if arc is not None and arc.when is not None:
-            instance = graph.instance[edge.source]
+        if arc is None:
+            continue
+        instance = graph.instance[edge.source]
+        if arc.when is not None:
             state = {
                 name: values.get(graph.index.get(f"{instance}/{name}", -1))
                 for name in arc.when.pins()
             }
             if arc.when.evaluate(state) == 0:
                 edge.disabled = True
+                continue
+        view = graph.view[edge.source]
+        function = view.functions.get(arc.to_pin)
+        if function is None or view.cell.sequential is not None or arc.launch:
+            continue
+        state = {
+            name: values.get(graph.index.get(f"{instance}/{name}", -1))
+            for name in function.pins()
+        }
+        if not any(value is not None for name, value in state.items() if name != arc.from_pin):
+            continue
+        _apply_sense(edge, arc, function, state)
+
+
+def _apply_sense(edge: Edge, arc: Arc, function, state: dict) -> None:
+    """As OpenSTA's simulated sense: an arc the output no longer follows is off, a non-unate one narrows."""
+    unknown = [name for name, value in state.items() if value is None and name != arc.from_pin]
+    rises = falls = False
+    for number in range(1 << len(unknown)):
+        trial = dict(state)
+        trial.update({name: (number >> bit) & 1 for bit, name in enumerate(unknown)})
+        low = function.evaluate({**trial, arc.from_pin: 0})
+        high = function.evaluate({**trial, arc.from_pin: 1})
+        if low is None or high is None or low == high:
+            continue
+        if high > low:
+            rises = True
+        else:
+            falls = True
+    if not rises and not falls:
+        edge.disabled = True
+        return
+    if rises and falls:
+        return
+    if arc.sense == "positive_unate" and not rises or arc.sense == "negative_unate" and not falls:
+        edge.disabled = True
+        return
+    if arc.sense == "non_unate":
+        same = rises
+        edge.transitions = tuple(
+            (in_edge, out_edge) for in_edge, out_edge in arc.transitions
+            if (in_edge == out_edge) == same
+        )
 
 
 # clocks

@@ -25,19 +25,18 @@ PROPAGATED = {
     "three_state_disable_fall": FALL,
     "rising_edge": "both",
     "falling_edge": "both",
-    "preset": RISE,
-    "clear": FALL,
 }
-# constraint types: check kind, clock edge
+# preset and clear arcs are left out, as OpenSTA leaves them by default
+# constraint types: check kind, clock edge, name in the report
 CHECKS = {
-    "setup_rising": ("setup", RISE),
-    "setup_falling": ("setup", FALL),
-    "hold_rising": ("hold", RISE),
-    "hold_falling": ("hold", FALL),
-    "recovery_rising": ("setup", RISE),
-    "recovery_falling": ("setup", FALL),
-    "removal_rising": ("hold", RISE),
-    "removal_falling": ("hold", FALL),
+    "setup_rising": ("setup", RISE, "setup"),
+    "setup_falling": ("setup", FALL, "setup"),
+    "hold_rising": ("hold", RISE, "hold"),
+    "hold_falling": ("hold", FALL, "hold"),
+    "recovery_rising": ("setup", RISE, "recovery"),
+    "recovery_falling": ("setup", FALL, "recovery"),
+    "removal_rising": ("hold", RISE, "removal"),
+    "removal_falling": ("hold", FALL, "removal"),
 }
 
 
@@ -75,6 +74,11 @@ class Check:
     when: Expression | None
     timing: Timing
     library: Library
+    label: str = "setup"
+
+    @property
+    def asynchronous(self) -> bool:
+        return self.label in ("recovery", "removal")
 
     def table(self, data_edge: str) -> Table | None:
         return self.timing.rise_constraint if data_edge == RISE else self.timing.fall_constraint
@@ -103,6 +107,11 @@ def _transitions(timing_type: str, sense: str) -> tuple[tuple[str, str], ...]:
         return ((RISE, RISE), (RISE, FALL))
     if timing_type == "falling_edge":
         return ((FALL, RISE), (FALL, FALL))
+    if timing_type.startswith("three_state"):
+        # the enabling (or disabling) edge of the control moves the output either way
+        inputs = {"positive_unate": (RISE,), "negative_unate": (FALL,)}.get(sense, EDGES)
+        outputs = EDGES if PROPAGATED[timing_type] == "both" else (PROPAGATED[timing_type],)
+        return tuple((in_edge, out_edge) for in_edge in inputs for out_edge in outputs)
     outputs = EDGES if PROPAGATED[timing_type] == "both" else (PROPAGATED[timing_type],)
     pairs = []
     for out_edge in outputs:
@@ -169,15 +178,21 @@ class Libraries:
 
             for timing in pin.timings:
                 when = parse_function(timing.when) if timing.when else None
+                if when is not None and not when.pins() <= set(cell.pins):
+                    missing = ", ".join(sorted(when.pins() - set(cell.pins)))
+                    raise TimingError(
+                        f"{library.path}: cell {name}, pin {pin.name}, timing from {timing.related_pin}: "
+                        f"when {timing.when!r} names {missing}, not a pin of the cell"
+                    )
                 for related in timing.related_pin.split():
                     if related not in cell.pins:
                         raise TimingError(
                             f"{library.path}: cell {name}, pin {pin.name}: related_pin {related} is not a pin"
                         )
                     if timing.timing_type in CHECKS:
-                        kind, clock_edge = CHECKS[timing.timing_type]
+                        kind, clock_edge, label = CHECKS[timing.timing_type]
                         view.checks.append(Check(
-                            name, pin.name, related, kind, clock_edge, when, timing, library,
+                            name, pin.name, related, kind, clock_edge, when, timing, library, label,
                         ))
                     elif timing.timing_type in PROPAGATED:
                         sense = timing.timing_sense

@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+from dataclasses import replace
+
 from basalt_arrival.timing.delay import MAX
 from basalt_arrival.timing.functions import parse_function
 from basalt_arrival.timing.paths import PathEnd
@@ -44,32 +46,67 @@ def _describe_pin(graph, name: str) -> str:
     return f"{name} ({view.name})"
 
 
+def _clock_name(clock: str, inverted: bool) -> str:
+    return clock + ("'" if inverted else "")
+
+
+def _clock_line_edge(edge: str, inverted: bool) -> str:
+    # an inverted clock is named clk' and shown with its edge at the pin
+    return edge if not inverted else ("fall" if edge == "rise" else "rise")
+
+
 def _start_text(graph, path: PathEnd) -> str:
+    if path.start_kind == "latch":
+        instance = graph.instance[graph.index[path.startpoint]]
+        clock = _clock_name(path.launch_clock, path.launch_inverted)
+        return f"{instance} ({_sequential_text(graph, path.startpoint)} clocked by {clock})"
     if path.start_kind == "input":
         return f"{path.startpoint} (input port clocked by {path.launch_clock})"
-    return f"{graph.instance[graph.index[path.startpoint]]} ({_sequential_text(graph, path.startpoint, path.launch_edge)} clocked by {path.launch_clock})"
+    if path.start_kind == "clock source":
+        return f"{path.startpoint} (clock source '{path.launch_clock}')"
+    instance = graph.instance[graph.index[path.startpoint]]
+    clock = _clock_name(path.launch_clock, path.launch_inverted)
+    return f"{instance} ({_sequential_text(graph, path.startpoint)} clocked by {clock})"
 
 
 def _end_text(graph, path: PathEnd) -> str:
     if path.end_kind == "output":
         return f"{path.endpoint} (output port clocked by {path.capture_clock})"
-    return f"{graph.instance[graph.index[path.endpoint]]} ({_sequential_text(graph, path.endpoint, path.capture_edge)} clocked by {path.capture_clock})"
+    instance = graph.instance[graph.index[path.endpoint]]
+    clock = _clock_name(path.capture_clock, path.capture_inverted)
+    if path.end_kind == "gating":
+        polarity = "rising" if path.gating_held == 0 else "falling"
+        return f"{instance} ({polarity} clock gating-check end-point clocked by {clock})"
+    gating = graph.view[graph.index[path.endpoint]].cell.clock_gating
+    if gating is not None:
+        polarity = "falling" if "negedge" in gating else "rising"
+        return f"{instance} ({polarity} clock gating-check end-point clocked by {clock})"
+    if path.check_kind in ("recovery", "removal"):
+        polarity = "rising" if _positive_clock(graph, path.endpoint) else "falling"
+        return f"{instance} ({path.check_kind} check against {polarity}-edge clock {clock})"
+    return f"{instance} ({_sequential_text(graph, path.endpoint)} clocked by {clock})"
 
 
-def _sequential_text(graph, pin_name: str, edge: str) -> str:
-    view = graph.view[graph.index[pin_name]]
-    sequential = view.cell.sequential
+def _positive_clock(graph, pin_name: str) -> bool:
+    sequential = graph.view[graph.index[pin_name]].cell.sequential
+    return sequential is None or parse_function(sequential.clock).operator == "pin"
+
+
+def _sequential_text(graph, pin_name: str) -> str:
+    sequential = graph.view[graph.index[pin_name]].cell.sequential
+    positive = _positive_clock(graph, pin_name)
     if sequential is not None and sequential.kind == "latch":
-        enable = parse_function(sequential.clock)
-        return f"{'positive' if enable.operator == 'pin' else 'negative'} level-sensitive latch"
-    return f"{'rising' if edge == 'rise' else 'falling'} edge-triggered flip-flop"
+        return f"{'positive' if positive else 'negative'} level-sensitive latch"
+    return f"{'rising' if positive else 'falling'} edge-triggered flip-flop"
 
 
 def format_path(graph, clocks, path: PathEnd, digits: int = 4) -> list[str]:
+    if path.report_shift:
+        path = _shifted(path)
     lines = [
         f"Startpoint: {_start_text(graph, path)}",
         f"Endpoint: {_end_text(graph, path)}",
-        f"Path Group: {path.capture_clock}",
+        f"Path Group: {path.group or path.capture_clock}",
         f"Path Type: {path.path_type}",
         "",
         HEADER,
@@ -77,18 +114,30 @@ def format_path(graph, clocks, path: PathEnd, digits: int = 4) -> list[str]:
     ]
     clock_slew = path.points[0].slew if path.start_kind == "clock" else None
     launch_slew = clocks[path.launch_clock].transition.get((path.launch_edge, path.path_type), 0.0)
-    lines.append(_line(None, launch_slew, path.launch_time, path.launch_time, None, f"clock {path.launch_clock} ({path.launch_edge} edge)", digits))
-    lines.append(_line(None, None, 0.0, path.launch_time, None, "clock network delay (ideal)", digits))
+    launch_name = _clock_name(path.launch_clock, path.launch_inverted)
+    launch_edge = _clock_line_edge(path.launch_edge, path.launch_inverted)
+    lines.append(_line(None, launch_slew, path.launch_time, path.launch_time, None, f"clock {launch_name} ({launch_edge} edge)", digits))
+    if path.start_kind == "clock source":
+        # a clock used as data: its whole way is clock network
+        last = path.points[-1]
+        lines.append(_line(None, None, last.arrival - path.launch_time, last.arrival, None, "clock network delay", digits))
+        lines.append(_line(None, None, None, last.arrival, last.edge, _describe_pin(graph, last.pin), digits))
+        points = []
+    else:
+        lines.append(_line(None, None, 0.0, path.launch_time, None, "clock network delay (ideal)", digits))
+        points = path.points
 
     previous = path.launch_time
     first = path.points[0]
+    if path.start_kind == "latch":
+        lines.append(_line(None, None, path.given - path.launch_time, path.given, None, "time given to startpoint", digits))
+        previous = path.given
     if path.start_kind == "input" and path.input_delay is not None:
         time = path.launch_time + path.input_delay
         lines.append(_line(None, None, path.input_delay, time, first.edge, "input external delay", digits))
         previous = time
-    for number, point in enumerate(path.points):
-        pin = graph.index[point.pin]
-        is_last = number == len(path.points) - 1
+    for number, point in enumerate(points):
+        is_last = number == len(points) - 1
         is_driver = point.capacitance is not None
         if number and not is_last and not is_driver:
             continue
@@ -99,20 +148,21 @@ def format_path(graph, clocks, path: PathEnd, digits: int = 4) -> list[str]:
     lines.append("")
 
     capture_slew = clocks[path.capture_clock].transition.get((path.capture_edge, path.path_type), 0.0)
-    lines.append(_line(None, capture_slew, path.capture_time, path.capture_time, None, f"clock {path.capture_clock} ({path.capture_edge} edge)", digits))
+    capture_name = _clock_name(path.capture_clock, path.capture_inverted)
+    capture_edge = _clock_line_edge(path.capture_edge, path.capture_inverted)
+    lines.append(_line(None, capture_slew, path.capture_time, path.capture_time, None, f"clock {capture_name} ({capture_edge} edge)", digits))
     lines.append(_line(None, None, 0.0, path.capture_time, None, "clock network delay (ideal)", digits))
     lines.append(_line(None, None, 0.0, path.capture_time, None, "clock reconvergence pessimism", digits))
     if path.end_kind == "output":
         delay = -path.check_value
         lines.append(_line(None, None, delay, path.capture_time + delay, None, "output external delay", digits))
     else:
-        endpoint = next(entry for entry in graph.checks if graph.names[entry.pin] == path.endpoint)
-        edge = endpoint.check.clock_edge
-        if path.latch is not None:
-            edge = "fall" if edge == "rise" else "rise"
-        lines.append(_line(None, None, None, path.capture_time, edge, _describe_pin(graph, graph.names[endpoint.clock_pin]), digits))
-        if path.latch is not None:
-            lines.append(_line(None, None, 0.0, path.capture_time, None, "time borrowed from endpoint", digits))
+        lines.append(_line(None, None, None, path.capture_time, path.capture_pin_edge, _describe_pin(graph, path.capture_pin), digits))
+        if path.end_kind == "gating":
+            lines.append(_line(None, None, 0.0, path.capture_time, None, f"{path.check_kind} time", digits))
+        elif path.latch is not None:
+            borrow = path.latch["borrow"]
+            lines.append(_line(None, None, borrow, path.capture_time + borrow, None, "time borrowed from endpoint", digits))
         else:
             delay = -path.check_value if path.path_type == MAX else path.check_value
             lines.append(_line(None, None, delay, path.capture_time + delay, None, f"library {path.check_kind} time", digits))
@@ -131,17 +181,31 @@ def format_path(graph, clocks, path: PathEnd, digits: int = 4) -> list[str]:
             "",
             "Time Borrowing Information",
             rule,
-            _borrow_line(f"{path.capture_clock} pulse width", width, digits),
+            _borrow_line(f"{_clock_name(path.capture_clock, path.capture_inverted)} pulse width", width, digits),
             _borrow_line("library setup time", -latch["setup"], digits),
             rule,
             _borrow_line("max time borrow", width - latch["setup"], digits),
-            _borrow_line("actual time borrow", 0.0, digits),
+            _borrow_line("actual time borrow", latch["borrow"], digits),
             rule,
         ]
     if path.notes:
         lines.append("")
         lines.extend(f"Note: {note}" for note in path.notes)
     return lines
+
+
+def _shifted(path: PathEnd) -> PathEnd:
+    shift = path.report_shift
+    return replace(
+        path,
+        points=[replace(point, arrival=point.arrival + shift) for point in path.points],
+        data_arrival_time=path.data_arrival_time + shift,
+        required_time=path.required_time + shift,
+        launch_time=path.launch_time + shift,
+        capture_time=path.capture_time + shift,
+        given=None if path.given is None else path.given + shift,
+        report_shift=0.0,
+    )
 
 
 def format_report(graph, clocks, paths: list[PathEnd], digits: int = 4) -> str:
@@ -154,8 +218,8 @@ def format_report(graph, clocks, paths: list[PathEnd], digits: int = 4) -> str:
 def to_json(graph, delays, arrivals_by_analysis, paths: list[PathEnd], analysis: str) -> dict:
     checks = []
     for path in paths:
-        # as OpenSTA's JSON: a register path starts at its output, not its clock pin
-        points = path.points[1:] if path.start_kind == "clock" else path.points
+        # as OpenSTA's JSON: a register or latch path starts at its output, not its clock pin or D
+        points = path.points[1:] if path.start_kind in ("clock", "latch") else path.points
         checks.append({
             "endpoint": path.endpoint,
             "startpoint": points[0].pin,

@@ -1,0 +1,7 @@
+create_clock -name clk -period 4 [get_ports clk]
+set_clock_transition 0.05 [get_clocks clk]
+set_input_transition 0.1 [get_ports {a sel}]
+set_input_delay 0.3 -clock clk [get_ports {a}]
+set_case_analysis 0 [get_ports sel]
+set_output_delay 0.5 -clock clk [get_ports {y1 y2 y3 y4}]
+set_load 0.01 [get_ports {y1 y2 y3 y4}]

@@ -1,0 +1,6 @@
+create_clock -name clk -period 4 [get_ports clk]
+set_clock_transition 0.05 [get_clocks clk]
+set_input_transition 0.1 [get_ports {a rst_n}]
+set_input_delay 0.2 -clock clk [get_ports {a}]
+set_output_delay 0.5 -clock clk [get_ports {y y2}]
+set_load 0.01 [get_ports {y y2}]

@@ -1,0 +1,5 @@
+create_clock -name clk -period 4 [get_ports clk]
+set_clock_transition 0.05 [get_clocks clk]
+set_input_transition 0.1 [get_ports {a sb}]
+set_input_delay 0.2 -clock clk [get_ports {a}]
+set_case_analysis 1 [get_ports sb]

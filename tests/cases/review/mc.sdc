@@ -1,0 +1,6 @@
+create_clock -name clkb -period 2 [get_ports clkb]
+create_clock -name clka -period 2 -waveform {0.5 1.5} [get_ports clka]
+set_input_transition 0.1 [get_ports {a b}]
+set_input_delay 0.2 -clock clka [get_ports a]
+set_input_delay 0.3 -clock clkb [get_ports b]
+set_output_delay 0.5 -clock clkb [get_ports {y z}]

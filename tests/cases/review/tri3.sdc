@@ -1,0 +1,6 @@
+create_clock -name clk -period 3 [get_ports clk]
+set_clock_transition 0.05 [get_clocks clk]
+set_input_transition 0.1 [get_ports {a en_n}]
+set_input_delay 0.2 -clock clk [get_ports {a en_n}]
+set_output_delay 0.5 -clock clk [get_ports {y w}]
+set_load 0.02 [get_ports y]

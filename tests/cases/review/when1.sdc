@@ -1,0 +1,7 @@
+create_clock -name clk -period 3 [get_ports clk]
+set_clock_transition 0.05 [get_clocks clk]
+set_input_transition 0.1 [get_ports {a b c s}]
+set_input_delay 0.2 -clock clk [get_ports {a b c}]
+set_case_analysis 1 [get_ports s]
+set_output_delay 0.5 -clock clk [get_ports {y1 y2 y3}]
+set_load 0.01 [get_ports {y1 y2 y3}]
