@@ -53,10 +53,10 @@ nothing in them was simulated.
      - Fixed as row 13 corrects it. ``test_latch_equals_opensta`` in
        ``tests/test_timing_cases.py`` holds the latch held open, held closed
        and clocked to OpenSTA in both analyses, OpenSTA's empty results
-       included, and ``test_latch_that_would_borrow_is_reported_as_such``
-       covers a D after the opening edge. Borrowing set-ups are listed as
-       ``timing:latch_borrowing``. Our own latch in our Liberty is not built
-       yet:
+       included. Time borrowing is modelled since the review of the timing
+       design (row R6) and equals OpenSTA in
+       ``test_latch_that_borrows_equals_opensta``. Our own latch in our
+       Liberty is not built yet:
        ``basalt:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present``.
    * - 1.3
      - Slews moved only together with arrivals. In the timing-graph lesson's
@@ -296,8 +296,8 @@ parts.
        included.
      - Fixed. ``test_latch_equals_opensta`` and
        ``test_report_equals_opensta_line_for_line``; measured figures
-       in ``tests/cases/latch/README.md``. Borrowing is listed as
-       ``timing:latch_borrowing``.
+       in ``tests/cases/latch/README.md``. Borrowing is modelled since row
+       R6.
    * - 14
      - OpenSTA's pin properties are not path figures. At an isobufsrc_4
        output on a clocked path through A, ``arrival_max_fall`` gives the
@@ -319,6 +319,193 @@ parts.
        driving cell's delay shows on the port's report line and not in its
        path point, so the runner takes the report's six digits there
        (``test_driving_cells_and_derates_equal_opensta``).
+
+Review of the timing design
+---------------------------
+
+A fresh reviewer read the Specification and the changed Design of
+basalt-arrival (its timing graph, case set, gates and errors) with Timing
+graph and arrival times, and no source. The reviewer ran the built command
+and OpenSTA 3.1.0 side by side on netlists of their own with the kit's tt
+Liberty, and reported sixteen faults, each with its failing case. Each case
+is kept in ``tests/cases/review`` and timed against OpenSTA in both analyses,
+every arrival and slew within 0.5 ps and the report line for line. All
+sixteen are fixed. What was tried and held is listed in the case folder's
+README.
+
+.. list-table:: Review of the timing design
+   :header-rows: 1
+   :widths: 5 30 8 27 14 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - A data arrival reaching a pin that the ideal clock also reaches was
+       dropped, and the pin took the clock transition. A clock used as data
+       (clk through an and2 into a flop D) was not timed, and data through
+       the same gate lost its path without a message. OpenSTA reports both
+       (1.6074 ns and 0.3685 ns).
+     - serious
+     - The ideal clock transition applies only at register clock pins. Data
+       passes through clock-network gates. A clock source starts a data path
+       at its edges, reported as OpenSTA does (clock source startpoint, clock
+       network delay).
+     - ``iod`` in ``tests/test_review_cases.py``, both analyses, against
+       OpenSTA.
+     - Fixed.
+   * - R2
+     - No clock-gating checks were inferred, so a violated gating hold on our
+       own isolation cell went unreported (lpflow_isobufsrc_4 gating a clock
+       behind lpflow_clkbufkapwr_2: hold slack −1.1844 ns in OpenSTA; an and2
+       gives −1.2049 ns).
+     - serious
+     - Clock-gating checks are inferred as OpenSTA does on a combinational
+       cell whose output feeds register clock pins and which has one clock
+       input: set-up against the edge that opens the gate, hold against the
+       other, zero margins, in the group gated clock. An integrated clock
+       gate's own checks carry OpenSTA's label.
+     - ``isoclk`` and ``cg`` in ``tests/test_review_cases.py``.
+     - Fixed.
+   * - R3
+     - Arcs were disabled only by a constant pin or a false ``when``. A mux
+       input deselected by case analysis and an xor arc of the wrong sense
+       under a tied input were still timed (cst3: 1.1634 ns against OpenSTA's
+       1.0796 ns; cst y2 294 ps late).
+     - serious
+     - Under constants each arc's sense is recomputed from the cell's
+       function, as OpenSTA's simulation does. An arc the output no longer
+       follows is off, one whose sense contradicts the function is off, and a
+       non-unate arc narrows to the one sense left.
+     - ``cst`` and ``cst3`` in ``tests/test_review_cases.py``.
+     - Fixed.
+   * - R4
+     - A three-state output pin's own capacitance was left out of its load
+       (ebufn_2: 0.0200 pF against 0.0228 pF, 24 ps early), and enable arcs
+       took their input edge from the output edge.
+     - serious
+     - The driver pin's capacitance joins the load. Three-state enable and
+       disable arcs move the output both ways from the control's one enabling
+       or disabling edge, and an arc with no transition table gives a zero
+       slew.
+     - ``tri3`` in ``tests/test_review_cases.py``.
+     - Fixed.
+   * - R5
+     - Preset and clear arcs were used, which OpenSTA 3.1.0 leaves out by
+       default, on every reset flop: an extra path rst_n → ff3/Q → ff4/D and
+       a wrong Q slew. Recovery and removal checks were labelled as set-up
+       and hold in the clock's group.
+     - serious
+     - Preset and clear arcs are left out. Recovery and removal checks keep
+       their names and go into the group asynchronous.
+     - ``clr2`` and ``invclk`` in ``tests/test_review_cases.py``.
+     - Fixed.
+   * - R6
+     - Downstream of a latch that borrows, Q was launched at the enable edge
+       although D arrives later (339 ps optimistic, no note), and the D side
+       showed a false violation.
+     - serious
+     - Time borrowing is modelled as OpenSTA does: the set-up at D is met by
+       borrowing up to the pulse width less the set-up time, and Q is
+       launched from D with the time given to the startpoint, in max
+       analysis.
+     - ``lat`` and ``lat2`` in ``tests/test_review_cases.py``;
+       ``test_latch_that_borrows_equals_opensta`` and
+       ``test_latch_borrow_limits_equal_opensta`` (past the maximum borrow,
+       and an enable of twice the clock's period).
+     - Fixed.
+   * - R7
+     - Slews of arcs disabled by a constant or a false ``when`` were left out
+       of the merge; OpenSTA keeps them, because its constants only disable
+       path search (m1/X 0.1840 ns against 0.1935 ns).
+     - moderate
+     - Slews merge over every arc of a pin but a latch's D to Q, whatever the
+       constants.
+     - ``cst3`` and ``when1`` in ``tests/test_review_cases.py``.
+     - Fixed.
+   * - R8
+     - With a SPEF, a net's ``set_load`` was added to the parasitic total;
+       OpenSTA puts it in place of the wire capacitance (0.0247 pF against
+       0.0217 pF).
+     - moderate
+     - A net's ``set_load`` stands in for its parasitics.
+     - ``sp2`` in ``tests/test_review_cases.py``.
+     - Fixed.
+   * - R9
+     - Data on a latch enable that is neither constant nor clocked was timed
+       through the enable arc, although the report said the latch was cut.
+     - moderate
+     - Launch arcs (clock to Q, enable to Q) carry arrivals only from
+       register clock pins that an ideal clock reaches.
+     - ``lat2`` in ``tests/test_review_cases.py``.
+     - Fixed.
+   * - R10
+     - A hold check from a rising launch to a falling capture put the capture
+       a period early (launch 0, capture −1.0 ns), where OpenSTA's report
+       moves the launch a period late.
+     - moderate
+     - The text report moves such a path by whole periods as OpenSTA's does.
+       Path points in the JSON keep the unshifted times, as OpenSTA's path
+       properties do, and the OpenSTA runner reads the one offset off the
+       report.
+     - ``invclk`` and ``lat`` in ``tests/test_review_cases.py``.
+     - Fixed.
+   * - R11
+     - ``--paths N`` gave N endpoints in all rather than N in each path
+       group, and groups came in clock creation order.
+     - moderate
+     - Up to N endpoints a group. OpenSTA's own groups (asynchronous, gated
+       clock) come first, then the clocks by name.
+     - ``mc`` in ``tests/test_review_cases.py``.
+     - Fixed.
+   * - R12
+     - An isolation latch held open gives no min path, so hold after it is
+       never checked, as in OpenSTA, and nothing said so.
+     - moderate
+     - Clocked data pins with a check and no arrival in the analysis are
+       named in a note after the paths.
+     - ``lat4`` in ``tests/test_review_cases.py`` (the note is ours and is
+       left out of the line-for-line comparison).
+     - Fixed.
+   * - R13
+     - ``set_timing_derate -cell_check`` was accepted and ignored, and
+       ``-rise``/``-fall`` were applied by the arc's output edge where
+       OpenSTA uses its input edge.
+     - moderate
+     - Check derates scale set-up, hold, recovery and removal values. Delay
+       derates go by the arc's input edge.
+     - ``derate_check`` and ``derate_edge`` in
+       ``tests/test_review_cases.py``.
+     - Fixed.
+   * - R14
+     - ``set_input_delay ... [all_inputs]`` stopped the run because the list
+       holds the clock port; OpenSTA warns (441) and skips the port.
+     - minor
+     - The clock's own source is skipped with a warning that the report
+       prints.
+     - ``allin`` in ``tests/test_review_cases.py``,
+       ``test_unexpected_opensta_warning_still_fails``, and
+       ``test_input_delay_on_the_clock_source_is_skipped_with_a_warning``.
+     - Fixed.
+   * - R15
+     - The report was not line for line with OpenSTA's for inverted clocks
+       (clk') and clock-gating cells.
+     - minor
+     - Inverted clocks are named clk' with their edge at the pin, flops and
+       latches are described by their own clock polarity, and gating
+       end-points by OpenSTA's words.
+     - Every case of ``tests/test_review_cases.py`` compares the report line
+       for line.
+     - Fixed.
+   * - R16
+     - A ``when`` naming a pin that the cell lacks was accepted silently.
+     - minor
+     - It stops the run with the library file, cell, pin and arc.
+     - ``test_when_naming_a_pin_the_cell_lacks_fails``.
+     - Fixed.
 
 Later work that changes the architecture is reviewed in the same way, by one
 fresh reviewer who sees only the Specification and the changed Design of

@@ -184,3 +184,19 @@ def test_latch_borrow_equals_opensta_figure():
 @pytest.mark.parametrize("analysis", ["max", "min"])
 def test_driving_cells_and_derates_equal_opensta(analysis):
     assert_equal(*both_tools("drive_derate", "design.v", "drive_derate", "constraints.sdc", analysis, paths=5))
+
+
+@pytest.mark.parametrize("analysis", ["max", "min"])
+@pytest.mark.parametrize("sdc", ["past_max_borrow.sdc", "two_periods.sdc"])
+def test_latch_borrow_limits_equal_opensta(sdc, analysis):
+    ours, theirs = both_tools("latch", "design.v", "latch", sdc, analysis, paths=5)
+    assert_equal(ours, theirs)
+
+
+@pytest.mark.parametrize("analysis", ["max", "min"])
+def test_clocks_of_different_periods_equal_opensta(analysis):
+    ours, theirs = both_tools("multi_clock", "design.v", "multi_clock", "constraints.sdc", analysis, paths=10)
+    assert_equal(ours, theirs)
+    report = analyse(design("multi_clock", "design.v", "multi_clock", "constraints.sdc"), analysis, paths=10).report()
+    ours_lines = [line for line in report.splitlines() if line.strip() and not line.startswith(("Warning:", "Note:"))]
+    assert ours_lines == [line for line in theirs["report"].splitlines() if line.strip()]

@@ -46,13 +46,41 @@ def clock_edge_time(clock, edge: str) -> float:
 
 
 def capture_times(launch_clock, launch_edge: str, capture_clock, capture_edge: str) -> tuple[float, float]:
-    """The set-up capture edge is the first one after the launch; the hold edge one period before it."""
-    launch = clock_edge_time(launch_clock, launch_edge)
-    first = clock_edge_time(capture_clock, capture_edge)
-    period = capture_clock.period
-    steps = math.floor((launch - first) / period + 1e-9) + 1
-    setup = first + steps * period
-    return setup, setup - period
+    """Set-up and hold capture edges, relative to the first launch."""
+    setup, hold, _, _ = capture_pairs(launch_clock, launch_edge, capture_clock, capture_edge)
+    return setup, hold
+
+
+def capture_pairs(launch_clock, launch_edge: str, capture_clock, capture_edge: str):
+    """Set-up and hold capture edges as OpenSTA pairs them, and which launch each pairs with.
+
+    Over the clocks' common period, every launch edge meets the first capture edge after it
+    (set-up) and the last one at or before it (hold); the tightest pair of each kind stands.
+    The edges are given relative to the first launch, and the launches by their count.
+    """
+    first_launch = clock_edge_time(launch_clock, launch_edge)
+    first_capture = clock_edge_time(capture_clock, capture_edge)
+    launch_period, capture_period = launch_clock.period, capture_clock.period
+    setup_pair = hold_pair = None
+    for number in range(_launches_in_common_period(launch_period, capture_period)):
+        launch = first_launch + number * launch_period
+        before = math.floor((launch - first_capture) / capture_period + 1e-9)
+        setup = first_capture + (before + 1) * capture_period - launch
+        hold = first_capture + before * capture_period - launch
+        if setup_pair is None or setup < setup_pair[0] - 1e-15:
+            setup_pair = (setup, number)
+        if hold_pair is None or hold > hold_pair[0] + 1e-15:
+            hold_pair = (hold, number)
+    return first_launch + setup_pair[0], first_launch + hold_pair[0], setup_pair[1], hold_pair[1]
+
+
+def _launches_in_common_period(launch_period: float, capture_period: float) -> int:
+    # periods with no common multiple within a thousand launches are paired one launch deep
+    for count in range(1, 1001):
+        ratio = count * launch_period / capture_period
+        if abs(ratio - round(ratio)) < 1e-6:
+            return count
+    return 1
 
 
 def latch_windows(graph: Graph, delays: Delays, constraints, endpoint, data_edge: str, tag: Tag) -> list[LatchWindow]:

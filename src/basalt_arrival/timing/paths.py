@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass, field
 
 from basalt_arrival.timing.arrival import (
-    Arrival, Tag, capture_times, clock_edge_time, clock_sources, latch_windows,
+    Arrival, Tag, capture_pairs, capture_times, clock_edge_time, clock_sources, latch_windows,
 )
 from basalt_arrival.timing.delay import MAX, Delays
 from basalt_arrival.timing.functions import parse_function
@@ -354,11 +354,16 @@ def _trace(graph, delays, arrivals, analysis, pin, worst: _Candidate, clocks, en
             chain.append((data_pin, data_edge, Arrival(given)))
     chain.reverse()
 
-    # a hold edge before time zero: OpenSTA's report moves launch and capture a whole period later
-    shift = 0.0
-    capture_period = clocks[worst.capture_clock].period
-    if analysis != MAX and worst.capture_time < -1e-15:
-        shift = math.ceil(-worst.capture_time / capture_period - 1e-9) * capture_period
+    # OpenSTA's report shows the launch its check pairs with, and a hold edge before time
+    # zero moved whole launch periods later; the JSON keeps times from the first launch
+    launch_clock = clocks[tag[0]]
+    paired_edge = worst.capture_edge
+    if worst.latch is not None:
+        paired_edge = FALL if worst.capture_edge == RISE else RISE
+    _, _, setup_launch, hold_launch = capture_pairs(launch_clock, tag[1], clocks[worst.capture_clock], paired_edge)
+    shift = (setup_launch if analysis == MAX else hold_launch) * launch_clock.period
+    if analysis != MAX and worst.capture_time + shift < -1e-15:
+        shift += math.ceil(-(worst.capture_time + shift) / launch_clock.period - 1e-9) * launch_clock.period
 
     points = []
     for at, edge, entry in chain:

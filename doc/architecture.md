@@ -73,11 +73,11 @@ The cache lives in `build/cache/`, or in `$BASALT_CACHE`. Its key is the SHA-256
 
 `basalt-arrival time` reads the netlist through `pyslang`, runs the SDC as Tcl in Python's own interpreter with the SDC commands registered as procedures (any other command stops the run with its line), and reads SPEF with our own reader. Liberty is read once and kept in the cache, pickled under the hash of the file and of the reader's source, because the kit's 12.8 MB file takes 20 s to parse. A table's axes are matched to its template's variables by name, and lookup is bilinear inside the grid and linear from the last two points outside it, as in OpenSTA.
 
-Pins and ports are the nodes. Cell arcs and net connections from driver to load are the edges, and setup and hold arcs are checks held at their endpoint. The graph is levelised once, and a combinational loop is an error that names its pins and the line of one of its instances. Constants from `set_case_analysis` and tied pins are propagated through the cell functions first. An arc from or into a constant pin, or whose `when` is false under them, is disabled.
+Pins and ports are the nodes. Cell arcs and net connections from driver to load are the edges, and setup and hold arcs are checks held at their endpoint. The graph is levelised once, and a combinational loop is an error that names its pins and the line of one of its instances. Constants from `set_case_analysis` and tied pins are propagated through the cell functions first. An arc from or into a constant pin, whose `when` is false under them, or whose sense the function no longer supports, is disabled for arrivals, while slews still merge over every arc, as in OpenSTA. Clock-gating checks are inferred on combinational cells that gate a clock, recovery and removal checks are kept, and preset and clear arcs are left out, all as OpenSTA does by default.
 
 The pass runs twice. The first computes, for each analysis, every driver's load (pin capacitances by edge, `set_load` and the SPEF's total) and every pin's slew, and looks up every arc's delay at the slew of its input pin. Max keeps the largest slew among the arcs into a pin and min the smallest, whether or not an arrival comes with them, so a port with `set_input_transition` and no input delay still sets slews downstream. Where a driver's rail or thresholds differ from its receiver's, the crossing is moved to the receiver's threshold of its own rail along the driver's ramp. The second pass carries arrivals over the stored delays, one a launching clock edge, latest for max and earliest for min, with the edge that set each. Paths are traced back from each endpoint. For `--from` and `--through` the second pass is run again over only the paths through the named pins, on the same stored slews, because the stored edge at a merge may come from another input (Design review, row 2.2). The method and its rules are set out in Timing graph and arrival times.
 
-The latch follows OpenSTA 3.1.0 as measured on the kit's tt tables. Held open by `set_case_analysis 1` on SLEEP_B, D→Q passes in max analysis only and min finds no path. Held closed, nothing passes. With a clock on SLEEP_B, Q launches from the enable in both analyses, and D gets a set-up check against the opening edge and a hold check against the closing edge. A D that arrives after the opening edge would borrow time, which is not modelled; such a path is reported as such and the class is listed (`timing:latch_borrowing`). Any other SLEEP_B cuts the path, and the report says so. The slew at Q always comes from the enable arc at the enable's slew, which is the held port's transition under case analysis, and never from D→Q. A path-based mode, which re-times one traced path with only its own slews as a path deck does, is not built (`timing:path_based`).
+The latch follows OpenSTA 3.1.0 as measured on the kit's tt tables. Held open by `set_case_analysis 1` on SLEEP_B, D→Q passes in max analysis only and min finds no path. Held closed, nothing passes. With a clock on SLEEP_B, Q launches from the enable in both analyses, and D gets a set-up check against the opening edge and a hold check against the closing edge. A D that arrives after the opening edge borrows time up to the pulse width less the set-up time, and in max analysis Q is then also launched from D with the time the latch gives it. A D past the maximum borrow gives a negative slack at the latch. Any other SLEEP_B cuts the path, and the report says so. The slew at Q always comes from the enable arc at the enable's slew, which is the held port's transition under case analysis, and never from D→Q. A path-based mode, which re-times one traced path with only its own slews as a path deck does, is not built (`timing:path_based`).
 
 Wires are lumped in this release: the driver sees the net's total capacitance and the loads see its slew with no wire delay, as OpenSTA's `lumped_cap`. Every lookup off a table's grid, above `max_capacitance` or above `max_transition` is printed by pin after the paths. Still planned is the rest of the stage model. A cell arc will be looked up at the total capacitance of the reduced pi, and each stage will carry a shielding figure, `R·C2` of the pi over the driver's output transition (not its delay, which can be near zero or negative at the ff corner). Stages above a limit chosen from measured stage errors will be marked, kept out of the gates and listed until effective capacitance lands, with the gated stages and paths committed by name (Design review, row 2.1). Our input pins will carry Liberty's receiver model (`receiver_capacitance1` and `2`, rise and fall), used by the wire model before and after the receiver's delay threshold.
 
@@ -103,9 +103,10 @@ Planned (`reference:stages`, `reference:paths`, `reference:wire_slew`, `referenc
 | `nets`, `stages`, `paths` | fixed nets on li1, met1, met2 and met3, every driver into them at tt, and paths of 3 to 8 stages |
 | `slew_merge` | a heavily loaded side input on SLEEP slows the reported path through A, as in OpenSTA, and a variant in which SLEEP arrives after A still reports the path through A |
 | `timing_graph_lesson` | the lesson's two netlists, with en carrying a 0.05 ns transition and no input delay (0.4497 ns at ffc/D, 0.4424 ns with inv_4) |
-| `latch` | the isolation latch held open, held closed and clocked, and a clocked variant that would borrow |
+| `latch` | the isolation latch held open, held closed and clocked, and a clocked variant that borrows |
+| `review` | the eighteen cases of the review of the timing design: clock as data, clock gating, constants, three-state cells, reset flops, latches, inverted clocks, two clocks, derates |
 
-The last three are built and timed against OpenSTA in `tests/test_timing_cases.py`, together with a generated design of 60 cells with a SPEF. The ngspice side of the slew-merge case waits for the path decks. The others are planned (`case:worked_tree`).
+The last four are built and timed against OpenSTA in `tests/test_timing_cases.py` and `tests/test_review_cases.py`, together with a generated design of 60 cells with a SPEF. The ngspice side of the slew-merge case waits for the path decks. The others are planned (`case:worked_tree`).
 
 ## Accuracy gates
 

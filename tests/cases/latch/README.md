@@ -66,3 +66,7 @@ Three further runs of the held-open case, not committed, show what sets SLEEP_B'
 - With D from a port (0.2 ns input delay) at a 0.01 ns or a 1.2 ns transition they are 0.050910 and 0.063467 ns both times, while D→Q's delay follows D's slew.
 
 So a held SLEEP_B has a zero slew only when its port has no transition. OpenSTA 3.1.0 keeps `set_input_transition` on a port under `set_case_analysis`, reports it as the pin's slew, and looks the enable arc up at it. With a clock on SLEEP_B the slew property of the pin is 0, and the arc is looked up at the clock transition (0.063467 ns fall again, not the 0.063518 ns of a zero slew).
+
+## Borrowing
+
+Three more SDC files open the latch before D arrives, and `tests/test_timing_cases.py` holds them to OpenSTA in both analyses. In `borrowing.sdc` SLEEP_B opens at 0.2 ns and D borrows the time to its arrival, so the set-up at D is met with zero slack and Q is launched from D with that time given to it. In `past_max_borrow.sdc` the pulse from 0.1 ns to 0.5 ns is too short, so D borrows the most it may and the set-up check fails. In `two_periods.sdc` SLEEP_B runs at twice the period of clk, so set-up and hold edges are paired over the two clocks' common period.
