@@ -17,3 +17,7 @@ Each case was written by the fresh reviewer of the timing design (Design review,
 | `derate_check`, `derate_edge` | R13 | `set_timing_derate -cell_check`, and `-rise` by the arc's input edge |
 | `allin` | R14 | `set_input_delay` on `all_inputs`, which holds the clock port |
 | `when1` (with `whenlib.lib`) | R7 | arcs with `when` conditions under constants |
+
+## What else the review ran
+
+The reviewer also ran, on netlists not kept here, flop-to-flop, input and output paths with `set_load` and `set_input_transition`, falling-edge flops, `set_input_delay -clock_fall`, `-add_delay` on a virtual clock with an offset waveform, min and max delay pairs, a negative `set_output_delay -min`, an output port feeding back into logic, driving cells, nets with mixed rise and fall pin capacitance, a SPEF with a name map and coupling capacitance, `--through` with two and three pins, tie cells, the kit's other latches, the KAPWR cells at the kit's voltages, the rail rule with KAPWR at 1.6 V in a copy of our library, hierarchy with buses and escaped names, and errors on bad Liberty, Verilog and SDC. The reviewer reported that these held. After the fixes, every one of the reviewer's cases was run again with both tools and gave the same report, but for those that stop on purpose: SDC commands we do not implement, a per-object derate and a combinational loop.
