@@ -78,11 +78,11 @@ Every table read outside its grid, every slew above the pin's `max_transition` a
 
 ## Speed
 
-`scripts/bench_time.py` times both tools on generated designs with a SPEF, cold (empty parsed-Liberty cache) and warm (the same command again). Its run of 2026-12-19 at commit 0d01231 gave the figures below. It ran on this 8-core machine with every process single-threaded, while other single-threaded jobs ran beside it.
+`scripts/bench_time.py` times both tools on generated designs with a SPEF, cold (empty parsed-Liberty cache) and warm (the same command again). Its run of 2026-12-20 at commit ae91034 gave the figures below. It ran on this 8-core machine with every process single-threaded and nothing else running.
 
 | instances | ours cold (s) | ours warm (s) | OpenSTA cold (s) | OpenSTA warm (s) | warm ratio |
 |---|---|---|---|---|---|
-| 1,000 | 20.1 | 2.6 | 1.3 | 0.9 | 2.9 |
-| 10,000 | 28.8 | 9.1 | 2.6 | 2.5 | 3.6 |
+| 1,000 | 23.9 | 3.0 | 1.0 | 1.0 | 2.8 |
+| 10,000 | 24.4 | 8.5 | 2.3 | 3.3 | 2.6 |
 
 The target is a warm ratio within 5 at 10,000 instances. A cold run spends about 20 s parsing the kit's Liberty once.
