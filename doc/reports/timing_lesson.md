@@ -1,6 +1,6 @@
 # Timing-graph lesson: basalt-arrival beside OpenSTA and the lesson
 
-Written by `scripts/lesson_case.py` at commit 462f853. The netlists are those of `tests/cases/timing_graph_lesson`, rebuilt from the lesson "The timing graph: arrival times and slew", timed on the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` with ideal wires. Our figures come from `basalt-arrival time`, OpenSTA's from OpenSTA 3.1.0 read at six decimals, in the same run.
+Written by `scripts/lesson_case.py` at commit 9b569fb. The netlists are those of `tests/cases/timing_graph_lesson`, rebuilt from the lesson "The timing graph: arrival times and slew", timed on the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` with ideal wires. Our figures come from `basalt-arrival time`, OpenSTA's from OpenSTA 3.1.0 read at six decimals, in the same run.
 
 The hook, paths through g/A to ffc/D (section "Slew travels, and merges at a pin"), with a 0.05 ns transition on en and no input delay there:
 
