@@ -265,7 +265,7 @@ def build_parser() -> argparse.ArgumentParser:
                         help="only paths through this pin; give it again for more, in path order")
     timing.add_argument("--to", dest="to_pin", metavar="PIN", help="only paths to this endpoint")
     timing.add_argument("--paths", type=int, default=1, metavar="N",
-                        help="worst path to each of up to N endpoints")
+                        help="worst path to each of up to N endpoints in every path group")
     timing.add_argument("--json", type=Path, metavar="FILE", help="write the paths and every pin's figures, in SI units")
     timing.set_defaults(handler=_time)
 
