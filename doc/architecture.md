@@ -142,7 +142,7 @@ CI checks the machine tools and the kit, installs the Python packages into `.ven
 | unseen-gate, capacitance, max-capacitance | the own gates on the fresh build |
 | pending | the pending list, failing on an accuracy row |
 
-Clean-clone CI runs on 2 cores took 2 min 25 s and 4 min 33 s on 2026-12-19 (Design review, row 1.7). CI must end within 60 minutes. If a measured run comes within half of that, CI characterises a fixed sample of cells and corners.
+Clean-clone CI runs on 2 cores took 2 min 25 s and 4 min 33 s on 2026-12-19, and the steps of `make test` took 463 s on 2026-12-20 once the timing cases ran OpenSTA (Design review, row 1.7). CI must end within 60 minutes. If a measured run comes within half of that, CI characterises a fixed sample of cells and corners.
 
 The planted faults are patches in `tests/faults/`, each saying in its first lines that it is a deliberate test bug, and sign-off applies each to a copy as a `[[fault]]`. Keeping the fastest slew at a merge (`fastest_slew_at_merge.patch`) stops the slew-merge path from slowing, and the slew-merge tests fail on the copy. The two wire faults come with the Elmore model: dropping the side-branch capacitance moves B of the worked tree to 332.5 ps (`fault:side_branch_dropped`), and dropping the half weight on a segment's own capacitance moves it to 646 ps (`fault:half_weight_dropped`).
 
