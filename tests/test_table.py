@@ -131,3 +131,16 @@ def test_shape_mismatch():
 def test_values_are_read_only(delay):
     with pytest.raises(ValueError):
         delay.values[0, 0] = 0.0
+
+
+# slews 1 to 4, loads 10 to 50
+@pytest.mark.parametrize("slew, load, expected", [
+    (4.0, 50.0, []),
+    (1.0, 10.0, []),
+    # just past the last slew and before the first load
+    (4.001, 20.0, [(SLEW, 4.001, 1.0, 4.0)]),
+    (2.0, 9.99, [(LOAD, 9.99, 10.0, 50.0)]),
+    (0.5, 60.0, [(SLEW, 0.5, 1.0, 4.0), (LOAD, 60.0, 10.0, 50.0)]),
+])
+def test_outside_grid_names_each_axis_past_its_index(delay, slew, load, expected):
+    assert delay.outside_grid({SLEW: slew, LOAD: load}) == expected

@@ -87,14 +87,11 @@ class Table:
 
         # interval and weight per axis
         axes = []
-        for name, index in zip(self.variables, self.indices):
-            x = float(point[name])
-            if index.size == 1:
+        for name, index in zip(self.variables, self._lists):
+            if len(index) == 1:
                 axes.append(((0, 1.0),))
                 continue
-            lower = int(np.searchsorted(index, x, side="right")) - 1
-            lower = min(max(lower, 0), index.size - 2)
-            fraction = (x - index[lower]) / (index[lower + 1] - index[lower])
+            lower, fraction = _interval(index, float(point[name]))
             axes.append(((lower, 1.0 - fraction), (lower + 1, fraction)))
 
         # weighted sum over the cell corners
@@ -105,6 +102,17 @@ class Table:
                 weight *= axis_weight
             total += weight * self.values[tuple(position for position, _ in corner)]
         return float(total)
+
+    def outside_grid(self, point: Mapping[str, float]) -> list[tuple[str, float, float, float]]:
+        """Each axis the point lies beyond: variable, value, first and last index."""
+        outside = []
+        for name, index in zip(self.variables, self._lists):
+            value = point.get(name)
+            if value is None or len(index) < 2:
+                continue
+            if value < index[0] * (1 - 1e-9) or value > index[-1] * (1 + 1e-9):
+                outside.append((name, float(value), index[0], index[-1]))
+        return outside
 
     def delay_lookup(self, slew: float, load: float) -> float:
         point = {name: slew for name in SLEW_VARIABLES}

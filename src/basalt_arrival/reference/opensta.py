@@ -281,7 +281,7 @@ def _checks(records, detail, pins, clock_pins, analysis, time_scale, capacitance
 
         source_path = []
         lines = _match_report(block, points, clock_pins, where)
-        # a hold path whose report OpenSTA moves by whole periods: one offset on every line
+        # a report that OpenSTA moves by whole launch periods: one offset on every line
         offset = 0.0 if lines[-1] is None else lines[-1]["time"] - points[-1]["arrival"]
         if abs(offset) < ROUNDING or not all(
             _agree(line["time"] - offset, point["arrival"], 1.0) for point, line in zip(points, lines) if line is not None
@@ -289,17 +289,14 @@ def _checks(records, detail, pins, clock_pins, analysis, time_scale, capacitance
             offset = 0.0
         lines = [None if line is None else dict(line, time=line["time"] - offset) for line in lines]
         for number_in_path, (point, line) in enumerate(zip(points, lines)):
-            if line is None:
-                pin, edge = point["pin"], point["edge"]
-                slew = pins.get(pin, {}).get(analysis, {}).get(edge, {}).get("slew")
-                if slew is None:
-                    raise OpenStaError(f"{where}: no slew property for {pin}")
-                source_path.append({"pin": pin, "edge": edge, "arrival": _si(point["arrival"], time_scale), "slew": slew})
-                continue
             pin, edge = point["pin"], point["edge"]
             slew = pins.get(pin, {}).get(analysis, {}).get(edge, {}).get("slew")
             if slew is None:
                 raise OpenStaError(f"{where}: no slew property for {pin}")
+            if line is None:
+                # folded into the clock network line: the properties stand alone
+                source_path.append({"pin": pin, "edge": edge, "arrival": _si(point["arrival"], time_scale), "slew": slew})
+                continue
             if not _agree(line["time"], point["arrival"], 1.0):
                 # a driving cell's delay shows on the port's report line but not in its path point;
                 # the report's six digits stand there, and at the next point the two agree again

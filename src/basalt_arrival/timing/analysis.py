@@ -86,7 +86,7 @@ def analyse(
     start = graph.pin(from_pin) if from_pin is not None else None
     if start is not None and start not in startpoints(graph, design.delays, design.constraints):
         # as OpenSTA: no paths, said plainly
-        notes.append(f"Warning: --from {from_pin} is not a startpoint (an input port with an input delay or a clock pin)")
+        notes.append(f"Warning: --from {from_pin} is not a startpoint (an input port with an input delay, a register clock pin or a clock source)")
         return Result(design, analysis, [], {analysis: propagate_arrivals(graph, design.delays, design.constraints, analysis)}, notes)
     through_pins = tuple(graph.pin(name) for name in throughs)
     end = graph.pin(to_pin) if to_pin is not None else None

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from basalt_arrival.errors import TimingError
 from basalt_arrival.timing.delay import MAX, MIN, Delays
 from basalt_arrival.timing.graph import NET, Edge, Graph, clock_edge_at_source
-from basalt_arrival.timing.library import EDGES, FALL, RISE
+from basalt_arrival.timing.library import EDGES, FALL, RISE, opposite
 
 # launching clock, its edge at the source, and how many -through pins were passed
 Tag = tuple[str, str, int]
@@ -99,7 +99,7 @@ def latch_windows(graph: Graph, delays: Delays, constraints, endpoint, data_edge
     for reach in graph.clocks.get(endpoint.clock_pin, []):
         clock = clocks[reach.clock]
         closing_edge = clock_edge_at_source(check.clock_edge, reach.inverted)
-        opening_edge = FALL if closing_edge == RISE else RISE
+        opening_edge = opposite(closing_edge)
         closing, _ = capture_times(clocks[tag[0]], tag[1], clock, closing_edge)
         first = clock_edge_time(clock, opening_edge)
         opening = first + (math.ceil((closing - first) / clock.period - 1e-9) - 1) * clock.period

@@ -5,15 +5,13 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from basalt_arrival.errors import TimingError
-from basalt_arrival.liberty.table import Table
-from basalt_arrival.timing.graph import NET, Graph, is_sequential_clock_pin
-from basalt_arrival.timing.library import EDGES, FALL, RISE, Arc
+from basalt_arrival.liberty.table import LOAD_VARIABLE, SLEW_VARIABLES, Table
 from basalt_arrival.timing import rails
+from basalt_arrival.timing.graph import NET, Graph, sequential_clock_pins
+from basalt_arrival.timing.library import EDGES, FALL, RISE, Arc, opposite
 
 MAX, MIN = "max", "min"
 ANALYSES = (MAX, MIN)
-SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
-LOAD_VARIABLE = "total_output_net_capacitance"
 
 
 @dataclass
@@ -61,20 +59,6 @@ class _Lookups:
         ]
 
 
-def _grid_notes(table: Table, point: dict[str, float]) -> list[str]:
-    notes = []
-    for variable, index in zip(table.variables, table._lists):
-        value = point.get(variable)
-        if value is None or len(index) < 2:
-            continue
-        if value < index[0] * (1 - 1e-9) or value > index[-1] * (1 + 1e-9):
-            notes.append(
-                f"{variable} {_show(variable, value)} off the grid "
-                f"{_show(variable, index[0])} to {_show(variable, index[-1])}"
-            )
-    return notes
-
-
 def _show(variable: str, value: float) -> str:
     if "capacitance" in variable:
         return f"{value * 1e15:.2f} fF"
@@ -84,8 +68,8 @@ def _show(variable: str, value: float) -> str:
 def lookup(table: Table, slew: float, load: float, pin: str, where: str, notes: _Lookups) -> float:
     point = {name: slew for name in SLEW_VARIABLES}
     point[LOAD_VARIABLE] = load
-    for note in _grid_notes(table, point):
-        notes.add(pin, note, where)
+    for variable, value, low, high in table.outside_grid(point):
+        notes.add(pin, f"{variable} {_show(variable, value)} off the grid {_show(variable, low)} to {_show(variable, high)}", where)
     return table.lookup(point)
 
 
@@ -94,9 +78,7 @@ def compute_delays(graph: Graph, constraints, parasitics=None, analyses=ANALYSES
     result = result or Delays(graph)
     notes = result.notes
     clocks = constraints.clocks if constraints is not None else {}
-    result.clock_pins = {
-        pin for pin in graph.clocks if is_sequential_clock_pin(graph, pin)
-    }
+    result.clock_pins = sequential_clock_pins(graph)
 
     for analysis in analyses:
         if analysis in result.slews:
@@ -109,8 +91,6 @@ def compute_delays(graph: Graph, constraints, parasitics=None, analyses=ANALYSES
         result.slews[analysis] = slews
 
         for pin in graph.order:
-            name = graph.names[pin]
-
             # load on a driver
             if _is_driver(graph, pin):
                 loads[pin] = {edge: _load(graph, pin, edge, analysis, constraints, parasitics) for edge in EDGES}
@@ -151,7 +131,7 @@ def _is_driver(graph: Graph, pin: int) -> bool:
 
 
 def _clock_transition(clock, edge: str, inverted: bool, analysis: str) -> float:
-    source_edge = edge if not inverted else (FALL if edge == RISE else RISE)
+    source_edge = opposite(edge) if inverted else edge
     return clock.transition.get((source_edge, analysis), 0.0)
 
 

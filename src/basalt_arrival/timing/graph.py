@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from basalt_arrival.design.netlist import Netlist
 from basalt_arrival.errors import TimingError
 from basalt_arrival.timing.functions import parse_function
-from basalt_arrival.timing.library import FALL, RISE, Arc, CellView, Check, Libraries
+from basalt_arrival.timing.library import Arc, CellView, Check, Libraries, opposite
 
 NET, CELL = "net", "cell"
 
@@ -74,12 +74,6 @@ class Graph:
 
     def is_port(self, pin: int) -> bool:
         return self.port_direction[pin] is not None
-
-    def describe(self, pin: int) -> str:
-        view = self.view[pin]
-        if view is None:
-            return f"{self.names[pin]} ({self.port_direction[pin]} port)"
-        return f"{self.names[pin]} ({view.name})"
 
 
 def build_graph(netlist: Netlist, libraries: Libraries) -> Graph:
@@ -314,24 +308,25 @@ def trace_clocks(graph: Graph, sources: dict[str, list[str]]) -> None:
     graph.clocks = reach
 
 
-def is_sequential_clock_pin(graph: Graph, pin: int) -> bool:
-    return any(edge.arc is not None and edge.arc.launch for edge in graph.fanout[pin]) or any(
-        endpoint.clock_pin == pin for endpoint in graph.checks
-    )
+def sequential_clock_pins(graph: Graph) -> set[int]:
+    """Pins an ideal clock reaches that launch (clock to output) or clock a check."""
+    checked = {endpoint.clock_pin for endpoint in graph.checks}
+    return {
+        pin for pin in graph.clocks
+        if pin in checked or any(edge.arc is not None and edge.arc.launch for edge in graph.fanout[pin])
+    }
 
 
 def clock_edge_at_source(edge: str, inverted: bool) -> str:
-    if not inverted:
-        return edge
-    return FALL if edge == RISE else RISE
+    return opposite(edge) if inverted else edge
 
 
 def apply_latch_rules(graph: Graph) -> None:
     """D to Q of a latch, as OpenSTA 3.1.0 times it.
 
     Enable held open: D to Q passes, in max analysis only. Held closed: nothing passes.
-    Clocked: Q launches from the enable, and D to Q is not followed, because D arriving
-    after the opening edge would borrow time, which is not modelled. Neither: the path is cut.
+    Clocked: Q launches from the enable, and D to Q is taken only by the arrival pass
+    when D borrows time. Neither: the path is cut.
     """
     for edge in graph.edges:
         arc = edge.arc

@@ -13,6 +13,10 @@ from basalt_arrival.timing.functions import Expression, parse_function
 RISE, FALL = "rise", "fall"
 EDGES = (RISE, FALL)
 
+
+def opposite(edge: str) -> str:
+    return FALL if edge == RISE else RISE
+
 PROPAGATED = {
     "combinational": "both",
     "combinational_rise": RISE,
@@ -118,7 +122,7 @@ def _transitions(timing_type: str, sense: str) -> tuple[tuple[str, str], ...]:
         if sense in ("positive_unate", None):
             pairs.append((out_edge, out_edge))
         elif sense == "negative_unate":
-            pairs.append((FALL if out_edge == RISE else RISE, out_edge))
+            pairs.append((opposite(out_edge), out_edge))
         else:
             pairs.extend((in_edge, out_edge) for in_edge in EDGES)
     return tuple(pairs)

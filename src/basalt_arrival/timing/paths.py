@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from basalt_arrival.timing.arrival import (
     Arrival, Tag, capture_pairs, capture_times, clock_edge_time, clock_sources, latch_windows,
@@ -11,7 +11,7 @@ from basalt_arrival.timing.arrival import (
 from basalt_arrival.timing.delay import MAX, Delays
 from basalt_arrival.timing.functions import parse_function
 from basalt_arrival.timing.graph import Endpoint, Graph, clock_edge_at_source
-from basalt_arrival.timing.library import EDGES, FALL, RISE
+from basalt_arrival.timing.library import EDGES, FALL, RISE, opposite
 
 ASYNCHRONOUS = "asynchronous"
 GATED_CLOCK = "gated clock"
@@ -64,7 +64,6 @@ class PathEnd:
     capture_pin_edge: str | None = None
     # the level a gating cell holds its clock at while gated
     gating_held: int | None = None
-    notes: list[str] = field(default_factory=list)
 
 
 @dataclass
@@ -188,7 +187,7 @@ def _check_ends(graph, delays, arrivals, constraints, analysis, stages, end):
                                 window.inverted,
                             )
                             candidate.clock_pin = endpoint.clock_pin
-                            candidate.pin_edge = FALL if check.clock_edge == RISE else RISE
+                            candidate.pin_edge = opposite(check.clock_edge)
                             if _worse(candidate, worst, analysis):
                                 worst = candidate
                         continue
@@ -278,7 +277,7 @@ def _gating_ends(graph, delays, arrivals, constraints, analysis, stages, end):
             continue
         # held low: enable set up before the rise, held past the fall; held high the other way
         setup_edge = RISE if held == 0 else FALL
-        pin_edge = setup_edge if analysis == MAX else (FALL if setup_edge == RISE else RISE)
+        pin_edge = setup_edge if analysis == MAX else opposite(setup_edge)
         worst = None
         for data_edge in EDGES:
             for tag, arrival in arrivals[gate][data_edge].items():
@@ -359,7 +358,7 @@ def _trace(graph, delays, arrivals, analysis, pin, worst: _Candidate, clocks, en
     launch_clock = clocks[tag[0]]
     paired_edge = worst.capture_edge
     if worst.latch is not None:
-        paired_edge = FALL if worst.capture_edge == RISE else RISE
+        paired_edge = opposite(worst.capture_edge)
     _, _, setup_launch, hold_launch = capture_pairs(launch_clock, tag[1], clocks[worst.capture_clock], paired_edge)
     shift = (setup_launch if analysis == MAX else hold_launch) * launch_clock.period
     if analysis != MAX and worst.capture_time + shift < -1e-15:

@@ -6,6 +6,7 @@ from dataclasses import replace
 
 from basalt_arrival.timing.delay import MAX
 from basalt_arrival.timing.functions import parse_function
+from basalt_arrival.timing.library import opposite
 from basalt_arrival.timing.paths import PathEnd
 
 RULE = "-" * 79
@@ -52,7 +53,7 @@ def _clock_name(clock: str, inverted: bool) -> str:
 
 def _clock_line_edge(edge: str, inverted: bool) -> str:
     # an inverted clock is named clk' and shown with its edge at the pin
-    return edge if not inverted else ("fall" if edge == "rise" else "rise")
+    return opposite(edge) if inverted else edge
 
 
 def _start_text(graph, path: PathEnd) -> str:
@@ -112,7 +113,6 @@ def format_path(graph, clocks, path: PathEnd, digits: int = 4) -> list[str]:
         HEADER,
         RULE,
     ]
-    clock_slew = path.points[0].slew if path.start_kind == "clock" else None
     launch_slew = clocks[path.launch_clock].transition.get((path.launch_edge, path.path_type), 0.0)
     launch_name = _clock_name(path.launch_clock, path.launch_inverted)
     launch_edge = _clock_line_edge(path.launch_edge, path.launch_inverted)
@@ -141,8 +141,7 @@ def format_path(graph, clocks, path: PathEnd, digits: int = 4) -> list[str]:
         is_driver = point.capacitance is not None
         if number and not is_last and not is_driver:
             continue
-        slew = clock_slew if number == 0 and path.start_kind == "clock" else point.slew
-        lines.append(_line(point.capacitance, slew, point.arrival - previous, point.arrival, point.edge, _describe_pin(graph, point.pin), digits))
+        lines.append(_line(point.capacitance, point.slew, point.arrival - previous, point.arrival, point.edge, _describe_pin(graph, point.pin), digits))
         previous = point.arrival
     lines.append(_line(None, None, None, path.data_arrival_time, None, "data arrival time", digits))
     lines.append("")
@@ -188,9 +187,6 @@ def format_path(graph, clocks, path: PathEnd, digits: int = 4) -> list[str]:
             _borrow_line("actual time borrow", latch["borrow"], digits),
             rule,
         ]
-    if path.notes:
-        lines.append("")
-        lines.extend(f"Note: {note}" for note in path.notes)
     return lines
 
 
@@ -237,7 +233,6 @@ def to_json(graph, delays, arrivals_by_analysis, paths: list[PathEnd], analysis:
                 }
                 for point in points
             ],
-            **({"notes": path.notes} if path.notes else {}),
         })
     pins = {}
     slews = delays.slews[analysis]
