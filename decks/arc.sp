@@ -11,6 +11,7 @@ ${supplies}
 * stimulus and load
 vin ${related} 0 pwl(0 ${v_start} ${t0} ${v_start} '${t0}+ramp' ${v_end})
 xdut ${ports} ${cell}
+${initial}
 cload ${output} 0 'load'
 
 .control

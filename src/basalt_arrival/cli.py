@@ -78,10 +78,10 @@ def _characterise(arguments) -> int:
             "max_capacitance_slews": result.max_capacitance_slews,
             "capacitance": result.capacitance,
             "capacitance_second": result.capacitance_rc,
-            "tables": {f"{t.arc.related}/{t.in_edge}": {"slews": len(t.slews), "loads": len(t.loads),
+            "tables": {t.arc.key(t.in_edge): {"slews": len(t.slews), "loads": len(t.loads),
                                                          "rounds": t.rounds} for t in result.tables},
         } for result in results}}
-    unseen = {result.spec.name: {f"{t.arc.related}/{t.in_edge}": t.unseen for t in result.tables}
+    unseen = {result.spec.name: {t.arc.key(t.in_edge): t.unseen for t in result.tables}
               for result in results}
 
     folder = work / corner.name

@@ -57,24 +57,42 @@ class DeckContext:
     def instance_ports(self, rename: dict[str, str]) -> str:
         return " ".join(rename.get(port, port) for port in self.ports)
 
+    def held_state(self, arc: Arc, instance: str) -> str:
+        """`.ic` line that puts a closed latch's output at the arc's level before its edge.
+
+        Only for an instance whose enable starts low: with the latch closed the
+        operating point is bistable and would otherwise settle either way.
+        """
+        if self.cell.latch is None or arc.initial is None:
+            return ""
+        storage = self.cell.latch[2]
+        return f".ic v({instance}.{storage})={spice_number(self.corner.vdd * (1 - arc.initial))}"
+
 
 def ramp_of(slew: float, derate: float = 1.0) -> float:
     """Full rail-to-rail ramp time for a slew measured between the slew thresholds."""
     return slew * derate / (SLEW_HIGH - SLEW_LOW)
 
 
-def time_step(slew: float, expected_output_slew: float) -> tuple[float, float]:
+def time_step(slew: float, expected_output_slew: float, expected_delay: float = 0.0) -> tuple[float, float]:
     """Maximum step and stop time of one transient.
 
     The step is held to a twenty-fifth of the output edge, because the measured
     crossings are interpolated linearly between time points. The input ramp is
     straight, so its corners are breakpoints and its own crossing is exact.
+    The stop leaves twice the expected delay on top, for cells whose inner
+    stages take longer than their output edge (the latch's D to Q).
     """
     ramp = ramp_of(slew)
     edge = max(expected_output_slew, 0.02 * ramp)
     step = min(max(edge / 25.0, 0.2e-12), 20e-12)
-    stop = T0 + ramp + 8.0 * expected_output_slew + 100e-12
+    stop = T0 + ramp + 8.0 * expected_output_slew + 100e-12 + 2.0 * max(expected_delay, 0.0)
     return step, stop
+
+
+def expected_delay(model, load: float) -> float:
+    delay = getattr(model, "delay", None)
+    return delay(load) if delay is not None else 0.0
 
 
 def arc_decks(context: DeckContext, arc: Arc, in_edge: str, points: list[Point],
@@ -88,7 +106,8 @@ def arc_decks(context: DeckContext, arc: Arc, in_edge: str, points: list[Point],
         chunk = points[first:first + POINTS_PER_DECK]
         blocks, expects = [], []
         for point in chunk:
-            step, stop = time_step(point.slew, expected_output_slew(point.load))
+            step, stop = time_step(point.slew, expected_output_slew(point.load),
+                                   expected_delay(expected_output_slew, point.load))
             blocks.append(render(
                 "arc_point.sp", ramp=spice_number(ramp_of(point.slew, context.derate)),
                 load=spice_number(point.load), step=spice_number(step), stop=spice_number(stop),
@@ -104,14 +123,15 @@ def arc_decks(context: DeckContext, arc: Arc, in_edge: str, points: list[Point],
             options=context.options, temp=spice_number(corner.temp), supplies=context.supplies(side),
             v_start=spice_number(0.0 if in_edge == "rise" else vdd),
             v_end=spice_number(vdd if in_edge == "rise" else 0.0), t0=spice_number(T0),
-            ports=context.instance_ports({}), points="\n".join(blocks))
+            ports=context.instance_ports({}), points="\n".join(blocks),
+            initial=context.held_state(arc, "xdut") if in_edge == "rise" else "")
         name = f"{label}_{first // POINTS_PER_DECK}"
         decks.append(Deck(name, text, tuple(expects)))
     return decks
 
 
 def capacitance_deck(context: DeckContext, pin: str, side: dict[str, int], slew: float, load: float,
-                     expected_output_slew: float) -> Deck:
+                     expected_output_slew: float, arc: Arc | None = None) -> Deck:
     output = context.cell.output
     ramp = ramp_of(slew, context.derate)
     stop = T0 + ramp + 10.0 * expected_output_slew + 200e-12
@@ -125,12 +145,13 @@ def capacitance_deck(context: DeckContext, pin: str, side: dict[str, int], slew:
         t0=spice_number(T0 * 10), rail=spice_number(context.corner.vdd), output=output,
         ports_rise=context.instance_ports(rename["rise"]), ports_fall=context.instance_ports(rename["fall"]),
         load=spice_number(load), step=spice_number(step), stop=spice_number(stop + 9 * T0),
-        t_end=spice_number(stop + 9 * T0))
+        t_end=spice_number(stop + 9 * T0), initial=context.held_state(arc, "xrise") if arc else "")
     return Deck(f"{context.cell.name}_{pin}_cap", text, ("rise_cap", "fall_cap"))
 
 
 def capacitance_rc_deck(context: DeckContext, pin: str, side: dict[str, int], resistance: float,
-                        load: float, expected_output_slew: float, settled_share: float = 0.99) -> Deck:
+                        load: float, expected_output_slew: float, settled_share: float = 0.99,
+                        arc: Arc | None = None) -> Deck:
     """Charge through a resistor up to `settled_share` of the swing, scaled as for a plain capacitor."""
     output = context.cell.output
     vdd = context.corner.vdd
@@ -146,7 +167,8 @@ def capacitance_rc_deck(context: DeckContext, pin: str, side: dict[str, int], re
         settled_high=spice_number(settled_share * vdd), settled_low=spice_number((1 - settled_share) * vdd),
         settled_share=spice_number(settled_share), resistance=spice_number(resistance), output=output,
         ports_rise=context.instance_ports(rename["rise"]), ports_fall=context.instance_ports(rename["fall"]),
-        load=spice_number(load), step=spice_number(0.5e-12), stop=spice_number(stop))
+        load=spice_number(load), step=spice_number(0.5e-12), stop=spice_number(stop),
+        initial=context.held_state(arc, "xrise") if arc else "")
     return Deck(f"{context.cell.name}_{pin}_cap_rc", text, ("rise_cap", "fall_cap"))
 
 

@@ -104,6 +104,8 @@ def _cell(library: Group, result: CellResult, templates: dict, receivers: dict) 
     cell.attribute("area", round(cell_area(spec.name), 6))
     if spec.signal_power == "KAPWR":
         cell.attribute("always_on", True)
+    if spec.enable_pin:
+        cell.attribute("is_isolation_cell", True)
     for pin, kind in spec.pg_pins:
         group = cell.group("pg_pin", pin)
         group.attribute("pg_type", kind)
@@ -112,10 +114,20 @@ def _cell(library: Group, result: CellResult, templates: dict, receivers: dict) 
             group.attribute("related_bias_pin", "VPB", quote=True)
         if kind == "primary_ground":
             group.attribute("related_bias_pin", "VNB", quote=True)
+    if spec.latch:
+        data, enable, _ = spec.latch
+        latch = cell.group("latch", "IQ\",\"IQ_N")
+        latch.attribute("data_in", data, quote=True)
+        latch.attribute("enable", enable, quote=True)
 
     for pin in spec.inputs:
         group = cell.group("pin", pin)
         group.attribute("direction", "input")
+        if spec.latch:
+            group.attribute("clock", pin == spec.latch[1])
+        if spec.enable_pin:
+            role = "enable" if pin == spec.enable_pin else "data"
+            group.attribute(f"isolation_cell_{role}_pin", True)
         rise = result.capacitance[pin]["rise_cap"]
         fall = result.capacitance[pin]["fall_cap"]
         group.attribute("capacitance", 0.5 * (rise + fall) / CAP)
@@ -133,12 +145,16 @@ def _cell(library: Group, result: CellResult, templates: dict, receivers: dict) 
     output.attribute("related_power_pin", spec.signal_power, quote=True)
     output.attribute("related_ground_pin", "VGND", quote=True)
     output.attribute("power_down_function", f"(!{spec.signal_power}+VGND)", quote=True)
+    groups = {}
     for arc in spec.arcs:
+        groups.setdefault(arc.group(), []).append(arc)
+    for arcs in groups.values():
+        arc = arcs[0]
         timing = output.group("timing")
         timing.attribute("related_pin", arc.related, quote=True)
         timing.attribute("timing_sense", arc.sense)
-        timing.attribute("timing_type", "combinational")
-        for tables in sorted((t for t in result.tables if t.arc == arc), key=lambda t: t.out_edge != "rise"):
+        timing.attribute("timing_type", arc.timing_type)
+        for tables in sorted((t for t in result.tables if t.arc in arcs), key=lambda t: t.out_edge != "rise"):
             delay_name, transition_name = TABLE_NAMES[tables.out_edge]
             scale = (TIME, CAP, TIME)
             template = templates[(tuple(tables.slews), tuple(tables.loads))]

@@ -53,26 +53,41 @@ class CellResult:
 
 
 class SlewModel:
-    """Output slew at the fastest input against load, for step and stop times."""
+    """Output slew, and delay where known, at the fastest input against load, for step and stop times."""
 
-    def __init__(self, loads: list[float], slews: list[float]):
+    def __init__(self, loads: list[float], slews: list[float], delays: list[float] | None = None):
         order = np.argsort(loads)
         self.loads = np.array(loads)[order]
         self.slews = np.array(slews)[order]
+        self.delays = None if delays is None else np.array(delays)[order]
 
     def __call__(self, load: float) -> float:
-        loads, slews = self.loads, self.slews
-        if load <= loads[0]:
-            return float(slews[0])
-        if load >= loads[-1]:
-            slope = (slews[-1] - slews[-2]) / (loads[-1] - loads[-2])
-            return float(slews[-1] + slope * (load - loads[-1]))
-        return float(np.interp(load, loads, slews))
+        return _along(self.loads, self.slews, load)
+
+    def delay(self, load: float) -> float:
+        return 0.0 if self.delays is None else _along(self.loads, self.delays, load)
 
 
-# output slew guess before any run: 5 ps/fF is slower than the weakest cell here
-def _guess(load: float) -> float:
-    return 20e-12 + 5e-12 * load / 1e-15
+def _along(loads: np.ndarray, values: np.ndarray, load: float) -> float:
+    if load <= loads[0]:
+        return float(values[0])
+    if load >= loads[-1]:
+        slope = (values[-1] - values[-2]) / (loads[-1] - loads[-2])
+        return float(values[-1] + slope * (load - loads[-1]))
+    return float(np.interp(load, loads, values))
+
+
+class _Guess:
+    """Output edge before any run: 5 ps/fF is slower than the weakest cell here, and 1 ns longer than its delay."""
+
+    def __call__(self, load: float) -> float:
+        return 20e-12 + 5e-12 * load / 1e-15
+
+    def delay(self, load: float) -> float:
+        return 1e-9
+
+
+_guess = _Guess()
 
 
 def _edge_points(slew: float, loads: list[float], prefix: str) -> list[Point]:
@@ -95,11 +110,12 @@ def find_max_capacitance(contexts: list[DeckContext], executor: Executor | None)
     for index, context in enumerate(contexts):
         rise, fall = results[2 * index], results[2 * index + 1]
         worst = [max(rise[f"c{i}_slew"], fall[f"c{i}_slew"]) for i in range(len(MAXCAP_LOADS))]
-        coarse[context.cell.name] = (list(MAXCAP_LOADS), worst)
+        delays = [max(rise[f"c{i}_delay"], fall[f"c{i}_delay"]) for i in range(len(MAXCAP_LOADS))]
+        coarse[context.cell.name] = (list(MAXCAP_LOADS), worst, delays)
 
     tried = {}
     for context in contexts:
-        loads, worst = coarse[context.cell.name]
+        loads, worst, _ = coarse[context.cell.name]
         if worst[0] >= MAX_TRANSITION or worst[-1] < MAX_TRANSITION:
             raise BasaltError(f"{context.cell.name}: max_transition not bracketed by loads "
                               f"{MAXCAP_LOADS[0]:.3g} to {MAXCAP_LOADS[-1]:.3g} F")
@@ -157,7 +173,7 @@ class Sweep:
 
     @property
     def label(self) -> str:
-        return f"{self.context.cell.name}_{self.arc.related}_{self.in_edge}"
+        return f"{self.context.cell.name}_{self.arc.key(self.in_edge).replace('/', '_')}"
 
     def missing(self, points: list[tuple[float, float]]) -> list[tuple[float, float]]:
         return [point for point in points if (grid.key(point[0]), grid.key(point[1])) not in self.values]
@@ -218,6 +234,23 @@ class Sweep:
         return bool(split_slew or split_load)
 
 
+def pin_arc(spec: CellSpec, pin: str) -> Arc:
+    """The arc whose side levels and held state a pin's capacitance is measured under."""
+    for arc in spec.arcs:
+        if arc.related == pin:
+            return arc
+    return Arc(pin, spec.output, "positive_unate")
+
+
+def receiver_arcs(spec: CellSpec) -> list[Arc]:
+    """Arcs that carry a receiver model: the combinational ones.
+
+    The latch's enable arc starts from a held state that the two-instance
+    receiver deck does not set, so its pin has no receiver model yet.
+    """
+    return [arc for arc in spec.arcs if arc.timing_type == "combinational"]
+
+
 def _split(lines: list[float], intervals: list[int]) -> tuple[list[float], list[int]]:
     """Lines with the named intervals halved, and the indices of the new halves."""
     new_lines, opened = [], []
@@ -240,7 +273,7 @@ def characterise(settings: Settings, corner: Corner, specs: list[CellSpec], exec
     for context in contexts:
         value, _, model = maxcap[context.cell.name]
         for arc in context.cell.arcs:
-            for edge in ("rise", "fall"):
+            for edge in arc.input_edges():
                 sweeps.append(Sweep(context, arc, edge, model,
                                     grid.log_grid(grid.SLEW_MIN, grid.SLEW_MAX),
                                     grid.log_grid(grid.LOAD_MIN, value),
@@ -251,7 +284,7 @@ def characterise(settings: Settings, corner: Corner, specs: list[CellSpec], exec
     batches = []
     for sweep in sweeps:
         points = [(s, l) for s in sweep.slews for l in sweep.loads]
-        extra = unseen.get(sweep.context.cell.name, {}).get(f"{sweep.arc.related}/{sweep.in_edge}", [])
+        extra = unseen.get(sweep.context.cell.name, {}).get(sweep.arc.key(sweep.in_edge), [])
         points += [tuple(point) for point in extra]
         batches.append((sweep, points, sweep.decks(points, "r0")))
     cap_decks, receiver_decks, receiver_grids = [], [], []
@@ -259,10 +292,10 @@ def characterise(settings: Settings, corner: Corner, specs: list[CellSpec], exec
     for context in contexts:
         value, _, model = maxcap[context.cell.name]
         for pin in context.cell.inputs:
-            side = dict(next((arc.side for arc in context.cell.arcs if arc.related == pin), ()))
-            cap_decks.append(capacitance_deck(context, pin, side, CAP_SLEW, CAP_LOAD, model(CAP_LOAD)))
+            arc = pin_arc(context.cell, pin)
+            cap_decks.append(capacitance_deck(context, pin, dict(arc.side), CAP_SLEW, CAP_LOAD, model(CAP_LOAD), arc))
         loads = receiver_loads(value)
-        for arc in context.cell.arcs:
+        for arc in receiver_arcs(context.cell):
             points = [Point(slew, load, point_tag(i, j)) for i, slew in enumerate(receiver_index)
                       for j, load in enumerate(loads)]
             decks = receiver_capacitance_decks(context, arc, points, model,
@@ -300,13 +333,14 @@ def characterise(settings: Settings, corner: Corner, specs: list[CellSpec], exec
         model = maxcap[context.cell.name][2]
         measured_pins = {}
         for pin in context.cell.inputs:
-            side = dict(next((arc.side for arc in context.cell.arcs if arc.related == pin), ()))
+            arc = pin_arc(context.cell, pin)
             measured = cap_results[len(rc_keys)]
             measured_pins[pin] = measured
             resistance = 40e-12 / max(measured["rise_cap"], 1e-16)
-            rc_decks.append(capacitance_rc_deck(context, pin, side, resistance, CAP_LOAD, model(CAP_LOAD)))
+            rc_decks.append(capacitance_rc_deck(context, pin, dict(arc.side), resistance, CAP_LOAD, model(CAP_LOAD),
+                                                arc=arc))
             rc_keys.append((context.cell.name, pin))
-        for arc in context.cell.arcs:
+        for arc in receiver_arcs(context.cell):
             measured = measured_pins[arc.related]
 
             # a resistor that gives the plain pin capacitance a 20-80% time of CAP_SLEW
@@ -346,7 +380,7 @@ def characterise(settings: Settings, corner: Corner, specs: list[CellSpec], exec
             if sweep.context is not context:
                 continue
             delay, transition = sweep.tables()
-            extra = unseen.get(name, {}).get(f"{sweep.arc.related}/{sweep.in_edge}", [])
+            extra = unseen.get(name, {}).get(sweep.arc.key(sweep.in_edge), [])
             checked = [{"slew": s, "load": l, "delay": sweep.value(s, l)[0], "transition": sweep.value(s, l)[1]}
                        for s, l in extra]
             tables.append(ArcTables(sweep.arc, sweep.in_edge, sweep.slews, sweep.loads, delay, transition,

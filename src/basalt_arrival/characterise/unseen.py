@@ -12,6 +12,7 @@ from . import grid
 SEED = 20261219
 PER_TABLE = 20
 LINE_CLEARANCE = 0.01
+EDGE_TYPES = {"rising_edge": "rise", "falling_edge": "fall"}
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
@@ -54,6 +55,13 @@ def input_edge(sense: str, out_edge: str) -> str:
     raise UnseenError(f"timing_sense {sense!r} has no single input edge")
 
 
+def table_key(timing, out_edge: str) -> str:
+    """Name of the table pair of one output edge, as `Arc.key` gives it."""
+    if timing.timing_type in EDGE_TYPES:
+        return f"{timing.related_pin}/{EDGE_TYPES[timing.timing_type]}/{out_edge}"
+    return f"{timing.related_pin}/{input_edge(timing.timing_sense, out_edge)}"
+
+
 def _clear_of_lines(value: float, lines: np.ndarray) -> bool:
     if not lines[0] < value < lines[-1]:
         return False
@@ -84,7 +92,7 @@ def generate(library_path: Path, seed: int = SEED, count: int = PER_TABLE) -> di
                         load = math.exp(generator.uniform(math.log(loads[0]), math.log(loads[-1])))
                         if _clear_of_lines(slew, slews) and _clear_of_lines(load, loads):
                             points.append([float(f"{slew:.6g}"), float(f"{load:.6g}")])
-                    key = f"{timing.related_pin}/{input_edge(timing.timing_sense, out_edge)}"
+                    key = table_key(timing, out_edge)
                     cells.setdefault(cell_name, {})[key] = points
     return {"seed": seed, "per_table": count, "units": "seconds, farads", "cells": cells}
 
@@ -121,8 +129,8 @@ def load_points(path: Path) -> dict[str, dict[str, list[tuple[float, float]]]]:
         points = {}
         for cell, tables in cells.items():
             for key, entries in tables.items():
-                related, _, edge = key.partition("/")
-                if not related or edge not in ("rise", "fall"):
+                related, *edges = key.split("/")
+                if not related or not 1 <= len(edges) <= 2 or any(edge not in ("rise", "fall") for edge in edges):
                     raise ValueError(f"bad table key {key!r}")
                 parsed = [(float(slew), float(load)) for slew, load in entries]
                 if len(parsed) != data["per_table"]:
@@ -172,7 +180,7 @@ def judge(library_path: Path, points_path: Path, results_path: Path) -> list[Tab
                     if getattr(timing, names[0]) is None:
                         continue
                     try:
-                        key = f"{timing.related_pin}/{input_edge(timing.timing_sense, out_edge)}"
+                        key = table_key(timing, out_edge)
                     except UnseenError as error:
                         raise UnseenError(f"{library_path}: {cell_name} {pin_name}: {error}") from None
                     wanted = points[cell_name].get(key)
