@@ -2,7 +2,8 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CORNER := tt_025C_1v80
-CELLS := sky130_fd_sc_hd__lpflow_clkinvkapwr_8 sky130_fd_sc_hd__lpflow_clkbufkapwr_2
+CELLS := sky130_fd_sc_hd__lpflow_isobufsrc_4 sky130_fd_sc_hd__lpflow_inputiso0n_1 sky130_fd_sc_hd__lpflow_clkbufkapwr_2 \
+	sky130_fd_sc_hd__lpflow_clkinvkapwr_8 sky130_fd_sc_hd__lpflow_inputisolatch_1
 
 .PHONY: run test install extract lib gates lesson stage-report signoff update-lib unseen-points clean
 

@@ -13,6 +13,7 @@ vrise ${pin}_rise 0 pwl(0 0 ${t0} 0 '${t0}+ramp' ${rail})
 vfall ${pin}_fall 0 pwl(0 ${rail} ${t0} ${rail} '${t0}+ramp' 0)
 xrise ${ports_rise} ${cell}
 xfall ${ports_fall} ${cell}
+${initial}
 crise ${output}_rise 0 'load'
 cfall ${output}_fall 0 'load'
 

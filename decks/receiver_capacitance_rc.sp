@@ -14,6 +14,7 @@ rrise step_rise ${pin}_rise ${resistance}
 rfall step_fall ${pin}_fall ${resistance}
 xrise ${ports_rise} ${cell}
 xfall ${ports_fall} ${cell}
+${initial}
 crise ${output}_rise 0 ${load}
 cfall ${output}_fall 0 ${load}
 rplain_rise step_rise plain_rise ${resistance}

@@ -5,7 +5,8 @@ cd "$(dirname "$0")/.."
 
 BIN=.venv/bin
 CORNER=tt_025C_1v80
-CELLS="sky130_fd_sc_hd__lpflow_clkinvkapwr_8 sky130_fd_sc_hd__lpflow_clkbufkapwr_2"
+CELLS="sky130_fd_sc_hd__lpflow_isobufsrc_4 sky130_fd_sc_hd__lpflow_inputiso0n_1 sky130_fd_sc_hd__lpflow_clkbufkapwr_2
+       sky130_fd_sc_hd__lpflow_clkinvkapwr_8 sky130_fd_sc_hd__lpflow_inputisolatch_1"
 failed=()
 timings=()
 
@@ -33,6 +34,7 @@ pi_check() {
 step extract         signoff extract signoff/basalt.toml $CELLS
 step pytest          "$BIN/pytest"
 step characterise    "$BIN/basalt-arrival" characterise --corner $CORNER --cells $CELLS
+step mapping         "$BIN/python" -m basalt_arrival.reference.mapping --liberty build/lib/basalt_lpflow__$CORNER.lib
 step signoff         signoff run signoff/basalt.toml
 step unseen-gate     "$BIN/basalt-arrival" unseen-gate --library build/lib/basalt_lpflow__$CORNER.lib \
                          --points tests/cases/unseen/$CORNER.json --results build/characterise/$CORNER/unseen.json

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from basalt_arrival.characterise.cells import CELLS, LATCH_STORAGE, Arc, cell_spec
-from basalt_arrival.characterise.decks import DeckContext, Point, arc_decks, capacitance_deck, time_step
+from basalt_arrival.characterise.decks import (DeckContext, Point, arc_decks, capacitance_deck,
+                                              receiver_capacitance_decks, time_step)
 from basalt_arrival.characterise.library import build_library
 from basalt_arrival.characterise.run import ArcTables, CellResult, SlewModel, pin_arc, receiver_arcs
 from basalt_arrival.characterise.unseen import UnseenError, load_points, table_key
@@ -92,7 +93,7 @@ def test_pin_arc_and_receiver_arcs():
     spec = cell_spec(LATCH)
     assert pin_arc(spec, "SLEEP_B").edge == "rise"
     assert pin_arc(spec, "D").timing_type == "combinational"
-    assert [arc.related for arc in receiver_arcs(spec)] == ["D"]
+    assert [(arc.related, arc.edge) for arc in receiver_arcs(spec)] == [("D", None), ("SLEEP_B", "rise")]
     assert len(receiver_arcs(cell_spec(ISOBUF))) == 2
 
 
@@ -118,6 +119,9 @@ def test_decks_carry_the_held_state():
     capacitance = capacitance_deck(context, "SLEEP_B", {"D": 1}, 50 * PS, 5 * FF, 20 * PS, context.cell.arcs[1])
     assert f".ic v(xrise.{LATCH_STORAGE})=1.8" in capacitance.text
     assert "xfall." not in capacitance.text
+    (receiver,) = receiver_capacitance_decks(context, context.cell.arcs[1], [Point(50 * PS, 5 * FF, "s0l0")],
+                                             model, "r")
+    assert f".ic v(xrise.{LATCH_STORAGE})=1.8" in receiver.text
 
 
 # stop time

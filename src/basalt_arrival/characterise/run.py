@@ -243,12 +243,11 @@ def pin_arc(spec: CellSpec, pin: str) -> Arc:
 
 
 def receiver_arcs(spec: CellSpec) -> list[Arc]:
-    """Arcs that carry a receiver model: the combinational ones.
-
-    The latch's enable arc starts from a held state that the two-instance
-    receiver deck does not set, so its pin has no receiver model yet.
-    """
-    return [arc for arc in spec.arcs if arc.timing_type == "combinational"]
+    """One arc a timing group, whose side levels and held state the group's receiver model is measured under."""
+    first = {}
+    for arc in spec.arcs:
+        first.setdefault(arc.group(), arc)
+    return list(first.values())
 
 
 def _split(lines: list[float], intervals: list[int]) -> tuple[list[float], list[int]]:

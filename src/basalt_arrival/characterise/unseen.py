@@ -235,11 +235,11 @@ def _table_worst(cell_name, table_name, timing, wanted, measured, field, sources
 
 
 def report(rows: list[TableWorst]) -> str:
-    lines = [f"{'cell':42} {'table':16} {'slew ps':>8} {'load fF':>8} {'lib ps':>9} {'spice ps':>9} "
+    lines = [f"{'cell':42} {'pin':8} {'table':16} {'slew ps':>8} {'load fF':>8} {'lib ps':>9} {'spice ps':>9} "
              f"{'error ps':>8} {'error %':>7} {'bound ps':>8}  verdict"]
     for row in rows:
         percent = 100.0 * row.error / abs(row.simulated) if row.simulated else math.inf
-        lines.append(f"{row.cell:42} {row.table:16} {row.slew * 1e12:8.2f} {row.load * 1e15:8.2f} "
+        lines.append(f"{row.cell:42} {row.related:8} {row.table:16} {row.slew * 1e12:8.2f} {row.load * 1e15:8.2f} "
                      f"{row.library * 1e12:9.2f} {row.simulated * 1e12:9.2f} {row.error * 1e12:8.3f} "
                      f"{percent:7.2f} {row.bound * 1e12:8.3f}  {'pass' if row.passed else 'FAIL'}")
     return "\n".join(lines)
