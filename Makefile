@@ -47,9 +47,10 @@ stage-report: install
 signoff:
 	signoff run signoff/basalt.toml
 
-# commit the fresh build as the library sample
+# commit the fresh build as the library sample, and the Verilog views from it
 update-lib: lib
 	cp build/lib/basalt_lpflow__$(CORNER).lib lib/
+	PYTHONPATH=src $(BIN)/python scripts/verilog_views.py lib/basalt_lpflow__$(CORNER).lib
 
 # once, when the grid changes: draw the unseen points from the committed library
 unseen-points: install

@@ -8,7 +8,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "sky130_fd_sc_hd__lpflow_clkbufkapwr_2"]
+sys.path.insert(0, str(ROOT / "src"))
+from basalt_arrival.config import load_settings  # noqa: E402
+
+CELLS = load_settings().cells
 
 
 def run(cache: Path, out: Path) -> float:
@@ -26,7 +29,7 @@ def main() -> int:
         empty = run(folder / "cache", folder)
         full = run(folder / "cache", folder)
     print(f"cores {len(os.sched_getaffinity(0))}: empty cache {empty:.1f} s, full cache {full:.1f} s "
-          f"(targets on 8 cores: under 60 s and under 5 s)")
+          f"for {len(CELLS)} cells (targets on 8 cores: under 120 s and under 10 s)")
     return 0
 
 

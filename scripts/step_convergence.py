@@ -13,29 +13,30 @@ from basalt_arrival.config import load_settings
 from basalt_arrival.spice.cache import ngspice_version
 from basalt_arrival.spice.runner import run_all
 
-CELLS = ["sky130_fd_sc_hd__lpflow_clkbufkapwr_2", "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"]
 POINTS = [(5e-12, 0.5e-15), (1.5e-9, 0.5e-15), (5e-12, 280e-15), (1.5e-9, 280e-15), (80e-12, 20e-15)]
-# a rough slew-against-load line; only the step size depends on it
-MODEL = SlewModel([1e-15, 16e-15, 256e-15, 1024e-15], [10e-12, 70e-12, 1000e-12, 4000e-12])
+# rough slew and delay lines against load; only the step size and stop time depend on them
+MODEL = SlewModel([1e-15, 16e-15, 256e-15, 1024e-15], [10e-12, 70e-12, 1000e-12, 4000e-12],
+                  [400e-12, 450e-12, 1200e-12, 4000e-12])
 
 
 def measure(divisor: int) -> dict:
     normal = decks.time_step
 
-    def finer(slew, expected):
-        step, stop = normal(slew, expected)
+    def finer(slew, expected, delay=0.0):
+        step, stop = normal(slew, expected, delay)
         return step * 25 / divisor, stop
 
     decks.time_step = finer
     try:
         settings = load_settings()
         results = {}
-        for cell in CELLS:
+        for cell in settings.cells:
             context = decks.DeckContext(cell_spec(cell), settings.corner("tt_025C_1v80"), settings.spice_options)
-            for edge in ("rise", "fall"):
-                points = [decks.Point(slew, load, f"p{i}") for i, (slew, load) in enumerate(POINTS)]
-                deck = decks.arc_decks(context, context.cell.arcs[0], edge, points, MODEL, f"step{divisor}")
-                results[(cell, edge)] = run_all(deck)[0]
+            for arc in context.cell.arcs:
+                for edge in arc.input_edges():
+                    points = [decks.Point(slew, load, f"p{i}") for i, (slew, load) in enumerate(POINTS)]
+                    deck = decks.arc_decks(context, arc, edge, points, MODEL, f"step{divisor}")
+                    results[(cell, arc.key(edge))] = run_all(deck)[0]
         return results
     finally:
         decks.time_step = normal
@@ -51,7 +52,7 @@ def main() -> int:
         for name, value in values.items():
             change = abs(value - fine[key][name]) / abs(fine[key][name])
             worst = max(worst, change)
-            print(f"{key[0]} {key[1]:4} {name:10} {value * 1e12:9.3f} ps  finer {fine[key][name] * 1e12:9.3f} ps  "
+            print(f"{key[0]} {key[1]:17} {name:10} {value * 1e12:9.3f} ps  finer {fine[key][name] * 1e12:9.3f} ps  "
                   f"{100 * change:5.2f}%")
     print(f"largest change at four times finer steps: {100 * worst:.2f}%")
     return 0

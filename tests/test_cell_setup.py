@@ -1,3 +1,4 @@
+import itertools
 import json
 from types import SimpleNamespace
 
@@ -34,6 +35,20 @@ def test_side_levels_let_the_related_pin_through(name):
         high = function({**side, arc.related: 1})
         assert low != high
         assert (high > low) == (arc.sense == "positive_unate")
+
+
+@pytest.mark.parametrize("name", [ISOBUF, ISO0N, "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"])
+def test_each_arc_has_exactly_one_sensitising_side_state(name):
+    # with one state there is no slower one for sign-off's side-state rule to prefer
+    spec = cell_spec(name)
+    for arc in spec.arcs:
+        others = [pin for pin in spec.inputs if pin != arc.related]
+        states = []
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            if spec.evaluate({**side, arc.related: 0}) != spec.evaluate({**side, arc.related: 1}):
+                states.append(tuple(sorted(side.items())))
+        assert states == [tuple(sorted(arc.side))]
 
 
 def test_every_cell_of_the_specification_has_a_set_up():

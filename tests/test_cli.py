@@ -181,6 +181,15 @@ def test_config_copy_elsewhere_reads_include_from_project_root(tmp_path):
     assert settings.included == ROOT / "signoff" / "basalt.limits.toml"
 
 
+def test_included_tables_merge_key_by_key(tmp_path):
+    config = tmp_path / "cfg" / "basalt.toml"
+    config.parent.mkdir()
+    config.write_text('include = "signoff/basalt.limits.toml"\n[library]\nverilog = "verilog/{cell}.v"\n')
+    settings = load_settings(config)
+    assert len(settings.cells) == 5
+    assert settings.extra["library"]["verilog"] == "verilog/{cell}.v"
+
+
 def test_missing_include_names_the_project_root(tmp_path):
     config = tmp_path / "cfg" / "basalt.toml"
     config.parent.mkdir()

@@ -64,10 +64,14 @@ def load_settings(path: Path = SIGNOFF_CONFIG) -> Settings:
             raise ConfigError(f"{path}: include {include} not found at {included_path} "
                               f"(include paths are relative to the project's root, {ROOT}, as sign-off reads them)")
         included = _load_toml(included_path)
+        # tables merge key by key, as sign-off reads them
         for key, value in included.items():
             if key == "corner":
                 continue
-            merged.setdefault(key, value)
+            if isinstance(value, dict) and isinstance(merged.get(key), dict):
+                merged[key] = {**value, **merged[key]}
+            else:
+                merged.setdefault(key, value)
         merged["corner"] = included.get("corner", []) + data.get("corner", [])
 
     # corners merged by name

@@ -1,5 +1,8 @@
+import csv
 import json
+import statistics
 import subprocess
+from dataclasses import dataclass
 from datetime import date
 from pathlib import Path
 
@@ -38,6 +41,41 @@ def _signoff(report_path: Path) -> dict:
         raise BasaltError(f"{report_path}: no {missing} section") from None
 
 
+@dataclass
+class KitMedian:
+    cell: str
+    entries: int
+    error_pct: float
+    signed_pct: float
+
+
+def kit_medians(path: Path) -> list[KitMedian]:
+    """Each cell's median error against the kit's tables, from sign-off's reference entries.
+
+    The error of an entry is |ours - kit| / |kit|, as sign-off's median takes
+    it; the signed median says on which side of the kit the cell lies.
+    """
+    if not path.is_file():
+        raise BasaltError(f"sign-off reference entries missing: {path}")
+    errors: dict[str, list[tuple[float, float]]] = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"cell", "own_ps", "kit_ps"} <= set(reader.fieldnames):
+            raise BasaltError(f"{path}: no cell, own_ps and kit_ps columns")
+        for line, row in enumerate(reader, start=2):
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+                if not row["cell"] or kit == 0:
+                    raise ValueError("no cell or a zero kit value")
+            except (TypeError, ValueError) as error:
+                raise BasaltError(f"{path}:{line}: garbled entry ({error})") from None
+            errors.setdefault(row["cell"], []).append((abs(own - kit) / abs(kit), (own - kit) / abs(kit)))
+    if not errors:
+        raise BasaltError(f"{path}: no entries")
+    return [KitMedian(cell, len(pairs), 100 * statistics.median(e for e, _ in pairs),
+                      100 * statistics.median(s for _, s in pairs)) for cell, pairs in sorted(errors.items())]
+
+
 def write_report(corner: str, library: Path, points: Path, work: Path, signoff_report: Path) -> str:
     rows = judge(library, points, work / corner / "unseen.json")
     summary_path = work / corner / "summary.json"
@@ -47,6 +85,7 @@ def write_report(corner: str, library: Path, points: Path, work: Path, signoff_r
     if not isinstance(command, str) or f"--corner {corner} " not in command:
         raise BasaltError(f"{summary_path}: no characterise command for corner {corner}")
     signoff = _signoff(signoff_report)
+    medians = kit_medians(signoff_report.parent / "models" / f"reference.{corner}.csv")
     arcs = signoff["arcs"]
     arcs_passed = sum(1 for item in arcs if item["status"] == "pass")
 
@@ -71,12 +110,12 @@ def write_report(corner: str, library: Path, points: Path, work: Path, signoff_r
     lines += ["", "## Unseen points", "",
               "Worst error of each table over its 20 committed unseen points, against the bound of 5% or 2 ps, "
               "whichever is larger.", "",
-              "| cell | table | slew (ps) | load (fF) | Liberty (ps) | ngspice (ps) | error (ps) | error (%) | "
+              "| cell | pin | table | slew (ps) | load (fF) | Liberty (ps) | ngspice (ps) | error (ps) | error (%) | "
               "bound (ps) | verdict |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         percent = 100 * row.error / abs(row.simulated) if row.simulated else float("inf")
-        lines.append(f"| {row.cell} | {row.table} | {row.slew * 1e12:.1f} | {row.load * 1e15:.2f} | "
+        lines.append(f"| {row.cell} | {row.related} | {row.table} | {row.slew * 1e12:.1f} | {row.load * 1e15:.2f} | "
                      f"{row.library * 1e12:.2f} | {row.simulated * 1e12:.2f} | {row.error * 1e12:.2f} | "
                      f"{percent:.2f} | {row.bound * 1e12:.2f} | {'pass' if row.passed else 'FAIL'} |")
     lines += ["", "## Pin capacitance", "",
@@ -90,4 +129,9 @@ def write_report(corner: str, library: Path, points: Path, work: Path, signoff_r
     for item in signoff["reference"]:
         lines.append(f"- Kit median, {item['name']}: {item['text']} ({item['status']}).")
     lines.append(f"- Arcs: {arcs_passed} of {len(arcs)} items passed.")
+    lines += ["", "Each cell's median against the kit's tables, from sign-off's reference entries. A negative signed "
+              "median means our tables, and ngspice on the extracted netlist, are faster than the kit's.", "",
+              "| cell | entries | median error (%) | signed median (%) |", "|---|---|---|---|"]
+    for median in medians:
+        lines.append(f"| {median.cell} | {median.entries} | {median.error_pct:.2f} | {median.signed_pct:+.2f} |")
     return "\n".join(lines) + "\n"

@@ -2,6 +2,23 @@
 
 Our Liberty is built from ngspice runs on the netlists that `signoff extract signoff/basalt.toml` writes to `build/extracted/`. Those are the kit's layouts extracted by Magic with capacitance only, which is also what sign-off simulates, so the tables and the sign-off runs see the same circuit. The device models are the kit's `libs.tech/combined` set. A deck carries the lines of the corner's `.lib` section from `sky130.lib.spice` directly, with every include made absolute, because going through `.lib sky130.lib.spice tt` costs seconds a process. Loading the models this way takes 0.5 s to 0.9 s a deck here.
 
+## Cells, arcs and side levels
+
+The library holds the five lpflow cells at tt_025C_1v80. Every arc is simulated with the other inputs held at the one level that lets the related pin through. For these cells there is exactly one such level for each arc (a test enumerates the function to show it), so the slowest side state that sign-off's arcs check expects is also the only one.
+
+| cell | arc | side level | rail | Liberty timing |
+|---|---|---|---|---|
+| `lpflow_clkinvkapwr_8` | A to Y | none | KAPWR | combinational, negative unate |
+| `lpflow_clkbufkapwr_2` | A to X | none | KAPWR | combinational, positive unate |
+| `lpflow_isobufsrc_4` | A to X | SLEEP low | VPWR | combinational, positive unate |
+| `lpflow_isobufsrc_4` | SLEEP to X | A high | VPWR | combinational, negative unate |
+| `lpflow_inputiso0n_1` | A to X | SLEEP_B high | VPWR | combinational, positive unate |
+| `lpflow_inputiso0n_1` | SLEEP_B to X | A high | VPWR | combinational, positive unate |
+| `lpflow_inputisolatch_1` | D to Q | SLEEP_B high (transparent) | VPWR | combinational, positive unate |
+| `lpflow_inputisolatch_1` | SLEEP_B rising to Q | D high for Q rising, D low for Q falling | VPWR | `rising_edge`, non-unate |
+
+The latch's enable arc is simulated as two arcs, one for each output edge. SLEEP_B starts low, so the latch is closed and its operating point is bistable. The deck therefore puts the opposite of D on the latch with an `.ic` on the storage node (`a_476_47` in the extracted netlist, the gate of the output inverter, which holds the inverse of Q), and the rising SLEEP_B then opens the latch and Q follows D. The `.ic` holds for every point of a deck, through each `reset`. Pin capacitance and the receiver model of SLEEP_B are measured under the same arc, with the held state on the instance whose SLEEP_B rises. The other instance starts transparent and keeps Q when it closes. In Liberty the latch has a `latch ("IQ","IQ_N")` group with `data_in` D and `enable` SLEEP_B, Q has the function `IQ`, and SLEEP_B is a clock pin. The isolation cells carry `is_isolation_cell`, with `isolation_cell_enable_pin` on SLEEP or SLEEP_B and `isolation_cell_data_pin` on the data input.
+
 ## Decks
 
 Decks are rendered from the templates in `decks/` with Python's `string.Template`.
@@ -15,9 +32,9 @@ Decks are rendered from the templates in `decks/` with Python's `string.Template
 | `receiver_capacitance_rc.sp` | the second definition of the receiver model: the pin's threshold crossings through a resistor, beside a plain capacitor |
 | `receiver_capacitance_series.sp` | the second definition of `receiver_capacitance2`: charge through a small series resistor from a 50 ps ramp, beside a plain capacitor |
 
-A deck holds at most 24 points, so that the grid of one arc spreads over the workers. The input is a straight ramp from rail to rail over `slew / 0.6`. Delay runs from the input's 50% crossing to the output's, and slew is the time between 20% and 80% of the rail, divided by `slew_derate_from_library` (1.0). Supplies, thresholds and levels are those of the pin's `related_power_pin`, which is KAPWR for the two cells built so far. KAPWR has its own source. VPWR is held at the rail as well, although the cells have no transistor on it.
+A deck holds at most 24 points, so that the grid of one arc spreads over the workers. The input is a straight ramp from rail to rail over `slew / 0.6`. Delay runs from the input's 50% crossing to the output's, and slew is the time between 20% and 80% of the rail, divided by `slew_derate_from_library` (1.0). Supplies, thresholds and levels are those of the pin's `related_power_pin`, which is KAPWR for the two clock cells and VPWR for the other three. KAPWR has its own source. VPWR is held at the rail as well in the KAPWR cells' decks, although those cells have no transistor on it.
 
-The transient step is held to a twenty-fifth of the expected output edge, because `meas` interpolates crossings linearly between time points. The expected edge is the output slew at the fastest input, taken from the coarse load sweep that finds `max_capacitance`, or 2% of the input ramp if that is longer. At four times finer steps the delays and slews of both cells moved by 0.32% at most, at the grid's corners and at one middle point (`scripts/step_convergence.py`, run of 2026-12-19, whose output is kept beside the script in `scripts/step_convergence.txt`).
+The transient step is held to a twenty-fifth of the expected output edge, because `meas` interpolates crossings linearly between time points. The expected edge is the output slew at the fastest input, taken from the coarse load sweep that finds `max_capacitance`, or 2% of the input ramp if that is longer. Each run stops after the ramp, eight expected output edges, 100 ps and twice the delay at the fastest input from the same sweep. The last term is there for the latch, whose D to Q delay (about 280 ps at 1 fF) is far longer than its output edge. At four times finer steps the delays and slews of every arc of the five cells moved by 0.32% at most, at the grid's corners and at one middle point (`scripts/step_convergence.py`, run of 2026-12-20, whose output is kept beside the script in `scripts/step_convergence.txt`).
 
 ## Grid
 
