@@ -39,6 +39,7 @@ step signoff         signoff run signoff/basalt.toml
 step unseen-gate     "$BIN/basalt-arrival" unseen-gate --library build/lib/basalt_lpflow__$CORNER.lib \
                          --points tests/cases/unseen/$CORNER.json --results build/characterise/$CORNER/unseen.json
 step capacitance     "$BIN/basalt-arrival" capacitance-check --summary build/characterise/$CORNER/summary.json
+step power           "$BIN/basalt-arrival" power-check --summary build/characterise/$CORNER/summary.json
 step max-capacitance "$BIN/basalt-arrival" max-capacitance-check --library build/lib/basalt_lpflow__$CORNER.lib
 step stages          "$BIN/python" -m basalt_arrival.reference.stage --jobs "$(nproc)"
 step stage-timing    "$BIN/basalt-arrival" time --liberty build/lib/basalt_lpflow__$CORNER.lib \

@@ -40,6 +40,7 @@ def characterise_command(corner: str, cells: list[str], no_unseen: bool) -> str:
 def _characterise(arguments) -> int:
     from .characterise.cells import cell_spec
     from .characterise.library import build_library, library_name
+    from .characterise.power import power_summary
     from .characterise.run import characterise
     from .characterise.unseen import load_points
     from .liberty.writer import write_atomic
@@ -80,6 +81,7 @@ def _characterise(arguments) -> int:
             "capacitance_second": result.capacitance_rc,
             "tables": {t.arc.key(t.in_edge): {"slews": len(t.slews), "loads": len(t.loads),
                                                          "rounds": t.rounds} for t in result.tables},
+            **({"power": power_summary(result.power)} if result.power is not None else {}),
         } for result in results}}
     unseen = {result.spec.name: {t.arc.key(t.in_edge): t.unseen for t in result.tables}
               for result in results}
@@ -126,6 +128,22 @@ def _capacitance_check(arguments) -> int:
     print()
     print(receiver_report(receivers))
     return 0 if all(row.passed for row in rows + receivers) else 1
+
+
+def _power_check(arguments) -> int:
+    from .characterise.power import power_report, power_rows
+    from .characterise.report import read_json
+    from .pending import listed_misses, read_pending
+
+    rows = power_rows(read_json(arguments.summary, "characterisation summary"), arguments.summary)
+    print(power_report(rows))
+    failed = [row.key for row in rows if not row.passed]
+    unlisted, stale = listed_misses(failed, read_pending(arguments.pending), "power:")
+    for key in failed:
+        print(f"{'miss' if key in unlisted else 'listed miss'}: {key}")
+    for row in stale:
+        print(f"error: nothing fails under the pending row {row.key} (line {row.line}); remove it")
+    return 1 if unlisted or stale else 0
 
 
 def _max_capacitance_check(arguments) -> int:
@@ -284,6 +302,13 @@ def build_parser() -> argparse.ArgumentParser:
                     "pin and receiver capacitance against their second definitions, within 10%%")
     check.add_argument("--summary", type=Path, required=True, help="summary.json of the characterisation run")
     check.set_defaults(handler=_capacitance_check)
+
+    power = command("power-check", "leakage at a thousandth of gmin, one state against the ground return, and every "
+                                   "probed energy against a longer window; a failure listed on the pending list is "
+                                   "reported and does not fail")
+    power.add_argument("--summary", type=Path, required=True, help="summary.json of the characterisation run")
+    power.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending", help="pending list")
+    power.set_defaults(handler=_power_check)
 
     limit = command("max-capacitance-check",
                     "output slew at max_capacitance and the fastest input, from the tables, within 2%% of 1.5 ns")

@@ -41,3 +41,11 @@ def read_pending(path: Path) -> list[Row]:
 
 def accuracy_rows(rows: list[Row]) -> list[Row]:
     return [row for row in rows if any(pattern.search(row.key) for pattern in ACCURACY_KEYS)]
+
+
+def listed_misses(failed: list[str], rows: list[Row], prefix: str) -> tuple[list[str], list[Row]]:
+    """Failed keys that no row lists, and rows under `prefix` that list nothing that failed."""
+    listed = {row.key for row in rows}
+    unlisted = [key for key in failed if key not in listed]
+    stale = [row for row in rows if row.key.startswith(prefix) and row.key not in set(failed)]
+    return unlisted, stale

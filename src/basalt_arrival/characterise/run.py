@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..config import Corner, Settings
+from ..config import Corner, Settings, gmin
 from ..errors import BasaltError
 from ..liberty.table import Table
 from ..spice.runner import run_all
@@ -13,6 +13,7 @@ from . import grid
 from .cells import EXTRACTED, Arc, CellSpec
 from .decks import (POINTS_PER_DECK, RC_EDGE, DeckContext, Point, arc_decks, capacitance_deck, capacitance_rc_deck,
                     receiver_capacitance_decks, receiver_capacitance_rc_deck, receiver_capacitance_series_deck)
+from .power import PowerResult, characterise_power
 from .receiver import (point_tag, receiver_loads, receiver_slews, receiver_tables, second_definition,
                        series_definition)
 
@@ -50,6 +51,7 @@ class CellResult:
     capacitance: dict[str, dict]
     capacitance_rc: dict[str, dict]
     tables: list[ArcTables]
+    power: PowerResult | None = None
 
 
 class SlewModel:
@@ -264,7 +266,8 @@ def _split(lines: list[float], intervals: list[int]) -> tuple[list[float], list[
 def characterise(settings: Settings, corner: Corner, specs: list[CellSpec], executor: Executor | None,
                  unseen: dict[str, dict[str, list[tuple[float, float]]]],
                  netlists: Path = EXTRACTED) -> list[CellResult]:
-    """Characterise cells at one corner: max capacitance, pin and receiver capacitance, refined grids, unseen points."""
+    """Characterise cells at one corner: max capacitance, pin and receiver capacitance, refined grids, unseen points,
+    power and leakage."""
     contexts = [DeckContext(spec, corner, settings.spice_options, netlists=netlists) for spec in specs]
     maxcap = find_max_capacitance(contexts, executor)
 
@@ -385,6 +388,11 @@ def characterise(settings: Settings, corner: Corner, specs: list[CellSpec], exec
             tables.append(ArcTables(sweep.arc, sweep.in_edge, sweep.slews, sweep.loads, delay, transition,
                                     sweep.rounds, checked))
         results.append(CellResult(context.cell, context.corner, value, slews, capacitance, capacitance_rc, tables))
+
+    # internal power and leakage
+    power = characterise_power(contexts, {name: found[0] for name, found in maxcap.items()}, executor, gmin(settings))
+    for result in results:
+        result.power = power[result.spec.name]
     return results
 
 

@@ -1,0 +1,4 @@
+* state ${tag}: ${when}
+${supplies}
+x${tag} ${ports} ${cell}
+${nodeset}

@@ -1,0 +1,5 @@
+alterparam ramp = ${ramp}
+alterparam load = ${load}
+reset
+tran ${step} ${stop}
+${measures}
