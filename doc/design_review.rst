@@ -36,7 +36,12 @@ nothing in them was simulated.
        SDF and Verilog views).
      - SDF playback test on each path of the case set, both edges, min and
        max analysis.
-     - Not built yet: ``sdf:icarus``, ``verilog:views``.
+     - The Verilog views are built at ``1ns/1fs``, with each delay the
+       Liberty entry nearest 50 ps and 5 fF, and
+       ``tests/test_verilog_views.py`` plays every arc and edge of views
+       written from a round-number test library back in Icarus, each
+       within 1 fs of its entry. The SDF playback is not built yet:
+       ``sdf:icarus``.
    * - 1.2
      - Timing the latch's D→Q as a through arc in min analysis puts Q at
        0.204 ns, while OpenSTA launches Q from SLEEP_B at 0.256 ns. The 52 ps
@@ -137,14 +142,11 @@ nothing in them was simulated.
        is not set (Design of basalt-arrival, section Characterisation).
      - Per-corner kit comparison by the sign-off ``reference`` check, named
        in the report.
-     - Fixed at tt_025C_1v80 for clkinvkapwr_8 and clkbufkapwr_2. The
-       sign-off reference check passes there, and the characterisation
-       report at tt gives its kit median with the run that made it. The
-       other three cells at tt and the two other corners are not built yet:
-       ``basalt:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_1v80/present``,
-       ``basalt:liberty:sky130_fd_sc_hd__lpflow_inputiso0n_1/tt_025C_1v80/present``,
-       ``basalt:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present``,
-       ``basalt:liberty:ss_100C_1v60/present``,
+     - Fixed at tt_025C_1v80 for all five cells. The sign-off reference
+       check passes there at a median of 4.86% over 2100 entries, and the
+       characterisation report at tt gives it, and each cell's median with
+       its sign, with the run that made them. The two other corners are
+       not built yet: ``basalt:liberty:ss_100C_1v60/present``,
        ``basalt:liberty:ff_n40C_1v95/present``.
    * - 1.7
      - Decks that load the models through ``.lib sky130.lib.spice tt`` took
@@ -180,10 +182,13 @@ nothing in them was simulated.
      - One gmin is set in ``[spice] options`` of the sign-off configuration,
        and the deck renderer reads it from there.
      - Leakage check against a second simulation at one state.
-     - Fixed. ``gmin=1e-12`` is set once in ``[spice] options``, the deck
-       renderer puts it into each characterisation deck, and the sign-off
-       run of 2026-12-19 read the same configuration. The leakage check
-       itself waits for ``liberty:power_leakage``.
+     - Fixed. One gmin is set in ``[spice] options``, now 1e-16 (row 12),
+       the deck renderer puts it into each characterisation deck, and
+       sign-off reads the same configuration. The leakage of one state a
+       cell is held within 1% of the current returned through the ground
+       pins from an operating point in a separate deck (``power-check``,
+       ``test_return_current_within_one_percent`` in
+       ``tests/test_power.py``); every cell is within 0.006%.
    * - 1.9
      - With SLEEP_B low, an operating point settles the latch in one state
        whatever Q is wanted, so one leakage value of each pair of Q states is
@@ -192,8 +197,12 @@ nothing in them was simulated.
      - ``.nodeset`` on the storage node sets the stored Q for the six
        (D, SLEEP_B, Q) states.
      - Leakage test that the two Q states of a pair differ as the kit's do.
-     - Not built yet: ``liberty:power_leakage``,
-       ``basalt:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present``.
+     - Fixed. Each of the six states sets the latch with ``.nodeset`` on
+       its storage node. ``test_latch_q_states_differ_in_the_kits_direction``
+       in ``tests/test_power.py`` finds the Q-low state of both closed pairs
+       about 12% above the Q-high one, the direction of the kit's pairs, and
+       ``test_latch_states_without_the_node_set_are_refused`` shows that
+       without it the operating point settles with Q high.
    * - 1.10
      - A ``set_timing_derate -late 1.10`` applied by the calculator and
        written into the SDF is applied again by OpenSTA, which gives 1.21
@@ -423,6 +432,38 @@ builds those parts.
        hand. The ff stage waits for the ff corner
        (``basalt:liberty:ff_n40C_1v95/present``).
 
+.. list-table:: Second review, rows on characterisation
+   :header-rows: 1
+   :widths: 5 30 8 27 14 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 12
+     - Leakage at the planned gmin of 1e-12 is mostly gmin current.
+       isobufsrc_4 gave 27 to 38 pW against 3 to 11 pW at 1e-15, and the
+       latch 31 pW against 7 pW. Every planned leakage check ran at the same
+       gmin, so none could see it, and row 1.8 tied two inflated numbers
+       together.
+     - serious
+     - One small gmin in ``[spice] options``, shared with sign-off. Each
+       leakage state is also taken at a thousandth of it and must agree
+       within 1%. The transient decks are rerun at the new gmin.
+     - The convergence check on every state of every cell, a case just past
+       1%, and a run at 1e-12 that must fail.
+     - Fixed, at 1e-16 rather than 1e-15. At 1e-15 the convergence check
+       failed on two states: clkinvkapwr_8 with A low (0.4637 pW against
+       0.4377 pW at 1e-18, 5.9%) and isobufsrc_4 with A and SLEEP high
+       (1.01%). At 1e-16 every state of the five cells is within 0.72% of
+       its value at 1e-19. ``power-check`` runs in CI, and
+       ``tests/test_power.py`` holds the bound just inside and past 1%, the
+       run at 1e-12 failing (isobufsrc_4 at 2.4 to 12 times), and the
+       inverter's miss at 1e-15. Every characterisation deck ran again at
+       1e-16.
+ROW17
 Review of the timing design
 ---------------------------
 

@@ -4,7 +4,7 @@ basalt-arrival times sky130 paths through the lpflow isolation and keep-alive ce
 
 The calculator, `basalt-arrival time`, reads a structural Verilog netlist, SDC and SPEF with any Liberty (the kit's or ours), builds the timing graph, runs one forward pass and traces the worst paths back, printing them as OpenSTA's `report_checks -fields {slew cap}` does. With lumped wires every arrival and slew of the case set equals OpenSTA 3.1.0's within 0.5 ps. With a SPEF it times each net by its own two-pole wire model (or the Elmore delay), and the driver and the wire see the receivers' capacitance model where the library has one. The methods are set out in Timing graph and arrival times and in Wire models.
 
-The transistor-level reference characterises the cells from the netlists that `signoff extract` writes from the kit's layouts, with the kit's device models, into our own Liberty (`lib/basalt_lpflow__tt_025C_1v80.lib`). Every number in that file comes from the project's own ngspice runs. At present the library holds `sky130_fd_sc_hd__lpflow_clkinvkapwr_8` and `sky130_fd_sc_hd__lpflow_clkbufkapwr_2` at the typical corner. Everything the specification asks for that is not built yet stands in `signoff/pending`.
+The transistor-level reference characterises the cells from the netlists that `signoff extract` writes from the kit's layouts, with the kit's device models, into our own Liberty (`lib/basalt_lpflow__tt_025C_1v80.lib`). Every number in that file comes from the project's own ngspice runs. At present the library holds the five cells the specification names (`lpflow_isobufsrc_4`, `lpflow_inputiso0n_1`, `lpflow_clkbufkapwr_2`, `lpflow_clkinvkapwr_8` and `lpflow_inputisolatch_1`) at the typical corner, with their delay, constraint, power and leakage tables and the receiver model. Each cell has a Verilog view in `verilog/`, generated from the committed Liberty with a `specify` block whose paths are its arcs. Everything the specification asks for that is not built yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -26,12 +26,15 @@ The steps are subcommands of `basalt-arrival` (in `.venv/bin`), and `basalt-arri
 | `characterise --corner C --cells ...` | characterises the cells at one corner and writes the corner's Liberty |
 | `unseen-gate` | worst error of every table at the committed unseen points, against 5% or 2 ps |
 | `capacitance-check` | pin capacitance and the receiver model against their second definitions, within 10%: `receiver_capacitance1` against the capacitor with the same 20% to 50% time through a resistor, `receiver_capacitance2` against the charge through a small series resistor |
+| `power-check` | leakage at a thousandth of gmin (1%), one state against the current returned through the grounds (1%), and every internal energy against a window three times as long (10%); a failure listed on the pending list is printed and does not fail |
 | `max-capacitance-check` | output slew at `max_capacitance` and the fastest input, from the written tables |
 | `pending-check` | prints the pending list and fails if an accuracy check stands on it |
 | `report --corner C` | writes the characterisation report of the last build and sign-off run to `doc/reports/characterisation_C.md` |
 | `unseen-points` | draws the unseen points again from a library's grids |
 
-`characterise` must be given every cell of the corner's library. A run on fewer cells refuses to write over a library that holds more, and names the cells it would drop, so to build a subset give another `--out` or remove the old file first. After a change that moves the tables, `make update-lib` copies the fresh build over the committed library, which sign-off's `rebuilt` check compares with every new build. When a grid changes, `make unseen-points` draws the unseen points again from the committed library. `scripts/bench_characterise.py` prints the wall time of a characterisation from an empty and from a full cache.
+`characterise` must be given every cell of the corner's library. A run on fewer cells refuses to write over a library that holds more, and names the cells it would drop, so to build a subset give another `--out` or remove the old file first. After a change that moves the tables, `make update-lib` copies the fresh build over the committed library, which sign-off's `rebuilt` check compares with every new build, and writes the Verilog views again from it (`scripts/verilog_views.py`, which takes every delay and limit from the table entry nearest 50 ps and 5 fF). When a grid changes, `make unseen-points` draws the unseen points again from the committed library. `scripts/bench_characterise.py` prints the wall time of a characterisation from an empty and from a full cache.
+
+CI maps a small design (`tests/cases/mapping/design.v`: AND, inverter and buffer logic and one latch) with the fresh Liberty, through `read_liberty -lib`, `synth`, `dfflibmap` and `abc -liberty` (`tcl/yosys_map.tcl`), and `python -m basalt_arrival.reference.mapping` fails unless the mapped netlist holds only our cells, with the latch mapped to `lpflow_inputisolatch_1`.
 
 `make lesson` times the hook netlist of the lesson "The timing graph: arrival times and slew" and prints our figures beside the lesson's and OpenSTA's (`scripts/lesson_case.py`, whose output is committed as `doc/reports/timing_lesson.md`). `scripts/generate_design.py` writes a random design of hd and lpflow cells with flops and a SPEF, and `scripts/bench_time.py` times `time` against OpenSTA on generated designs of 1,000 and 10,000 instances. `scripts/bench_wire.py` times `time --wire-model two-pole` against `lumped` and against OpenSTA's `dmp_ceff_two_pole` on a generated design of 10,000 instances.
 

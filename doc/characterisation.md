@@ -88,6 +88,32 @@ Every plain capacitor is read back within 0.002%. The reported resistor-timing f
 
 The series probe sees the same ramp as the table, so its close agreement checks the probe, the window and the lookup, and not the stimulus, which both share. It catches a factor of 2. At 50 ps it cannot see a swap of the rising and falling second capacitance, which differ there by 0.6% in both cells, nor a swap of the first and second rising capacitance, which differ by 4.4% for clkinvkapwr_8 and 0.5% for clkbufkapwr_2. A swap of the first and second falling capacitance would show as 25% and 14%, and fail. At 5 fF the load axis is near its light end, where the tables change little with load, so the probes check the lookup in load but not the fall of the second capacitance at heavy loads. A load axis written in reverse order would put clkinvkapwr_8's second capacitances at 17.4 fF rising and 19.7 fF falling at 50 ps and 5 fF, 20% and 9% under the probes, so the rising row would fail and the falling one would not.
 
+## Power and leakage
+
+Leakage is taken for every input state of each cell from one operating point a state, with each state's instance on its own supplies, as the sum of the current from every supply at the rail times the rail. The n-well counts as a supply because in some states most of the leakage flows from VPB (isobufsrc_4 with A and SLEEP low draws 10.8 of its 11.0 pW there). The KAPWR cells draw from KAPWR, VPB and VPWR alike. For the latch the six (D, SLEEP_B, Q) states of the kit's Liberty are taken, with `.nodeset` on the storage node to choose Q, because with SLEEP_B low the operating point otherwise settles in one state whatever Q is wanted. A state is refused when the output does not sit at the level that the state names. `cell_leakage_power` is the mean of the states.
+
+The gmin of `[spice] options` in the sign-off configuration is 1e-16, and every characterisation deck and sign-off use it. Each state is also taken at a thousandth of that gmin, and the two must agree within 1%. At 1e-12 most of each figure is gmin current, and isobufsrc_4 reads 2.4 to 12 times its converged value. At 1e-15 the inverter with A low leaks 0.4637 pW against 0.4377 pW at 1e-18, 5.9% apart, and isobufsrc_4 with A and SLEEP high misses by 1.01%. At 1e-16 the worst state is that inverter state, at 0.72%. The second definition of one state a cell reads the current returned through VGND and VNB, from an operating point in a separate deck. It catches a supply left out of the sum. In both closed-latch pairs the state with Q low leaks about 12% more than the one with Q high, in the same direction as the kit's pairs.
+
+| cell | leakage by state (pW) | `cell_leakage_power` (pW) |
+|---|---|---|
+| clkinvkapwr_8 | `!A` 0.441, `A` 32.486 | 16.46 |
+| clkbufkapwr_2 | `!A` 5.470, `A` 2.818 | 4.14 |
+| isobufsrc_4 | `!A&!SLEEP` 11.033, `!A&SLEEP` 11.007, `A&!SLEEP` 4.343, `A&SLEEP` 3.211 | 7.40 |
+| inputiso0n_1 | `!A&!SLEEP_B` 2.714, `!A&SLEEP_B` 2.764, `A&!SLEEP_B` 2.752, `A&SLEEP_B` 8.310 | 4.14 |
+| inputisolatch_1 | `!D&!SLEEP_B&!Q` 8.089, `!D&!SLEEP_B&Q` 7.222, `!D&SLEEP_B&!Q` 8.077, `D&!SLEEP_B&!Q` 8.158, `D&!SLEEP_B&Q` 7.219, `D&SLEEP_B&Q` 7.180 | 7.66 |
+
+The table gives the characterisation run of 2026-12-20 at commit 872a60b.
+
+Internal energy is written for every timing group of the output, with `related_pin` and the side level as `when`, rise and fall by the output's edge, over five input slews from 5 ps to 1.5 ns and five loads from 0.5 fF to `max_capacitance`. The latch's enable group holds both of its output edges and has no `when`. Inputs that switch without moving the output get input-pin groups with a `when` and a table over slew: the isolation cells' data input with the enable asserted and their enable with the data input low, the latch's D while it is closed (with Q low and with Q high) and its SLEEP_B with D equal to Q. The energy of one edge is the supplies' energy from the start of the input ramp to the end of a window eight expected output edges and 200 ps after the ramp, less the leakage of the state before the input's 50% crossing and of the state after it over their parts of the window, less C·V² of the load on a rising output. The output must start at its level and end within 2% of the rail. These decks use `.option method=gear`, because with the trapezoidal rule the supply currents ring from step to step after the edge and spoil the charge at the window's end. An energy can be negative: the inverter's falling output draws −18.8 fJ at 86.6 ps and 29.2 fF, because the input's gate charge flows back into KAPWR.
+
+`power-check` holds each group's energy at 86.6 ps and the middle load against a second definition, the same edge integrated over three times the settling at half the step, with the load's charge measured through a 0 V source. The bound is 10%. Every group and edge passes but one. isobufsrc_4's X falling from SLEEP gives 1.445 fJ in the window against 1.718 fJ in the long one (15.9%), because the pull-up's middle node `a_27_297` drifts below threshold for microseconds after the edge. The window stays tied to the output edge rather than lengthened to pass, and the figure stands on the pending list. The probes cannot see a rise and fall swap of the latch's enable group, whose edges are 4.5% apart. Elsewhere a swap, a factor of 2 or C·V² on the wrong edge fails the bound. OpenSTA's `report_power` on one clkinvkapwr_8 toggling once every 10 ns at the probe point gives 2.0813 µW internal, which is (60.43 − 18.80) / 2 fJ every 10 ns, so the units are read as meant. Sign-off holds energy and three leakage states within a factor of 1.35.
+
+## Verilog views and mapping
+
+Each cell has a Verilog view in `verilog/`, under `timescale 1ns/1fs`, written by `scripts/verilog_views.py` from the committed Liberty. The ports are the Liberty's signal pins, and the `specify` block has one path for each arc: `(A => X)` for the combinational arcs, `(posedge SLEEP_B => (Q +: D))` for the latch's enable, and `$setup`, `$hold` and `$width` for its checks. Every delay and limit is the table entry nearest 50 ps of transition and 5 fF of load, axis by axis, and a comment on each line names the entry. Sign-off's `logic` check runs each view against the transistors, and its `liberty` check holds every specify value inside its tables' range. Icarus skips the timing checks with a warning, so they are compared with the Liberty as text only.
+
+CI maps `tests/cases/mapping/design.v` with the fresh library in Yosys (`tcl/yosys_map.tcl`). `dfflibmap` maps the latch onto `lpflow_inputisolatch_1` through the Liberty `latch` group, and ABC takes the AND, inverter and buffer logic. The check fails on any internal `$` cell, any cell that the library lacks, or any Yosys warning but the inferred latch.
+
 ## Jobs and cache
 
 Decks run on a `concurrent.futures` thread pool with one worker a core. Each worker has its own run folder under the characterise command's work folder (`build/characterise/run/` by default, and `--work`, or else `$BASALT_RUN`, moves it). Workers start ngspice with `OMP_NUM_THREADS=1`, and every deck sets `num_threads=1`. Results are cached in `build/cache/` (or `$BASALT_CACHE`) under the SHA-256 of the rendered deck, of every file it includes (followed through nested includes) and of the ngspice version line. An entry is written to a temporary name and renamed. A run that exits non-zero, prints an ngspice error, or leaves a measurement missing raises an error that names the deck, and nothing is cached for it. A garbled cache entry is an error too, never a rerun in disguise.
