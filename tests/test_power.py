@@ -1,7 +1,5 @@
 import dataclasses
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,6 +19,8 @@ from basalt_arrival.liberty import read_liberty
 from basalt_arrival.liberty.writer import Group
 from basalt_arrival.spice.deck import spice_number
 from basalt_arrival.spice.runner import Deck, run_all
+
+from test_receiver_capacitance import sta_complaints
 
 FF = 1e-15
 PS = 1e-12
@@ -418,18 +418,6 @@ def small_library(results: dict[str, PowerResult]) -> str:
         output.attribute("related_ground_pin", "VGND", quote=True)
         write_power(cell, pins, result, templates)
     return "\n".join(library.lines()) + "\n"
-
-
-def sta_complaints(tmp_path, liberty: Path) -> list[str]:
-    assert shutil.which("sta"), "OpenSTA (sta) is not on the PATH"
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {liberty}\nputs read_done\n")
-    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
-                            timeout=120, cwd=tmp_path)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "read_done" in output, output
-    return [line for line in output.splitlines() if "Warning" in line or "Error" in line]
 
 
 def test_written_groups_in_liberty_units():
