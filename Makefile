@@ -27,8 +27,12 @@ lib: install extract
 
 gates:
 	$(BIN)/basalt-arrival unseen-gate --library build/lib/basalt_lpflow__$(CORNER).lib \
-	    --points tests/cases/unseen/$(CORNER).json --results build/characterise/$(CORNER)/unseen.json
+	    --points tests/cases/unseen/$(CORNER).json --results build/characterise/$(CORNER)/unseen.json \
+	    --constraint-points tests/cases/unseen/constraints_$(CORNER).json \
+	    --constraint-results build/characterise/$(CORNER)/constraint_unseen.json
+	$(BIN)/basalt-arrival constraint-check --summary build/characterise/$(CORNER)/summary.json
 	$(BIN)/basalt-arrival capacitance-check --summary build/characterise/$(CORNER)/summary.json
+	$(BIN)/basalt-arrival power-check --summary build/characterise/$(CORNER)/summary.json
 	$(BIN)/basalt-arrival max-capacitance-check --library build/lib/basalt_lpflow__$(CORNER).lib
 
 # the timing-graph lesson's hook, timed on the kit's tables, then beside OpenSTA and the lesson
@@ -55,7 +59,7 @@ update-lib: lib
 # once, when the grid changes: draw the unseen points from the committed library
 unseen-points: install
 	$(BIN)/basalt-arrival unseen-points --library lib/basalt_lpflow__$(CORNER).lib \
-	    --output tests/cases/unseen/$(CORNER).json
+	    --output tests/cases/unseen/$(CORNER).json --constraint-output tests/cases/unseen/constraints_$(CORNER).json
 
 clean:
 	rm -rf build

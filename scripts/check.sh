@@ -37,7 +37,10 @@ step characterise    "$BIN/basalt-arrival" characterise --corner $CORNER --cells
 step mapping         "$BIN/python" -m basalt_arrival.reference.mapping --liberty build/lib/basalt_lpflow__$CORNER.lib
 step signoff         signoff run signoff/basalt.toml
 step unseen-gate     "$BIN/basalt-arrival" unseen-gate --library build/lib/basalt_lpflow__$CORNER.lib \
-                         --points tests/cases/unseen/$CORNER.json --results build/characterise/$CORNER/unseen.json
+                         --points tests/cases/unseen/$CORNER.json --results build/characterise/$CORNER/unseen.json \
+                         --constraint-points tests/cases/unseen/constraints_$CORNER.json \
+                         --constraint-results build/characterise/$CORNER/constraint_unseen.json
+step constraints     "$BIN/basalt-arrival" constraint-check --summary build/characterise/$CORNER/summary.json
 step capacitance     "$BIN/basalt-arrival" capacitance-check --summary build/characterise/$CORNER/summary.json
 step power           "$BIN/basalt-arrival" power-check --summary build/characterise/$CORNER/summary.json
 step max-capacitance "$BIN/basalt-arrival" max-capacitance-check --library build/lib/basalt_lpflow__$CORNER.lib

@@ -261,3 +261,40 @@ def test_report_help_names_the_corner_file():
 def test_recorded_command_names_the_cells():
     assert cli.characterise_command(CORNER, [INVERTER, BUFFER], False) == \
         f"basalt-arrival characterise --corner {CORNER} --cells {INVERTER} {BUFFER}"
+
+
+# the latch's constraint tables in the gates
+
+ROUND = ROOT / "tests" / "cases" / "mapping" / "lpflow_round.lib"
+
+
+def test_unseen_gate_with_a_latch_needs_the_constraint_points(tmp_path, capsys):
+    arguments = ["unseen-gate", "--library", str(ROUND), "--points", str(tmp_path / "points.json"),
+                 "--results", str(tmp_path / "unseen.json")]
+    assert cli.main(arguments) != 0
+    assert "need --constraint-points and --constraint-results" in capsys.readouterr().err
+    assert cli.main(arguments + ["--constraint-points", str(tmp_path / "c.json")]) != 0
+    assert "need --constraint-points" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cells, message", [
+    (None, "characterisation summary missing"),
+    ({"sky130_fd_sc_hd__lpflow_clkinvkapwr_8": {}}, "no latch"),
+    ({"sky130_fd_sc_hd__lpflow_inputisolatch_1": {}}, "no constraint summary")])
+def test_constraint_check_refuses_a_summary_without_the_latch(tmp_path, capsys, cells, message):
+    path = tmp_path / "summary.json"
+    if cells is not None:
+        path.write_text(json.dumps({"cells": cells}))
+    assert cli.main(["constraint-check", "--summary", str(path)]) != 0
+    assert message in capsys.readouterr().err
+
+
+def test_unseen_points_write_the_constraint_points(tmp_path):
+    delay, constraint = tmp_path / "delay.json", tmp_path / "constraints.json"
+    assert cli.main(["unseen-points", "--library", str(ROUND), "--output", str(delay), "--count", "3",
+                 "--constraint-output", str(constraint)]) == 0
+    drawn = json.loads(constraint.read_text())["cells"]
+    assert list(drawn) == ["sky130_fd_sc_hd__lpflow_inputisolatch_1"]
+    assert sorted(drawn["sky130_fd_sc_hd__lpflow_inputisolatch_1"]) == [
+        "hold_falling/fall", "hold_falling/rise", "min_pulse_width/rise", "setup_falling/fall", "setup_falling/rise"]
+    assert "SLEEP_B/rise/fall" in json.loads(delay.read_text())["cells"]["sky130_fd_sc_hd__lpflow_inputisolatch_1"]

@@ -109,7 +109,7 @@ def test_the_mapped_netlist_plays_back_as_the_design_in_icarus(mapped, tmp_path)
     compiled = subprocess.run([tool("iverilog"), "-g2012", "-gspecify", "-o", str(tmp_path / "bench.vvp"),
                                *map(str, sources)], capture_output=True, text=True)
     messages = [line for line in (compiled.stdout + compiled.stderr).splitlines()
-                if not line.endswith("warning: Timing checks are not supported.")]
+                if not line.rstrip().endswith("warning: Timing checks are not supported.")]
     assert compiled.returncode == 0 and messages == [], "\n".join(messages)
     run = subprocess.run([tool("vvp"), "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr

@@ -296,7 +296,7 @@ def compile_view(paths, output: Path) -> None:
     result = subprocess.run([tool("iverilog"), "-g2012", "-gspecify", "-o", str(output), *map(str, paths)],
                             capture_output=True, text=True)
     messages = [line for line in (result.stdout + result.stderr).splitlines()
-                if line.strip() and not line.endswith("warning: Timing checks are not supported.")]
+                if line.strip() and not line.rstrip().endswith("warning: Timing checks are not supported.")]
     assert result.returncode == 0 and messages == [], "\n".join(messages)
 
 

@@ -42,6 +42,7 @@ def _characterise(arguments) -> int:
     from .characterise.library import build_library, library_name
     from .characterise.power import power_summary
     from .characterise.run import characterise
+    from .characterise.constraint import constraint_summary, load_points as load_constraint_points, unseen_results
     from .characterise.unseen import load_points
     from .liberty.writer import write_atomic
     from .spice.runner import use_run_root
@@ -52,6 +53,10 @@ def _characterise(arguments) -> int:
     corner = settings.corner(arguments.corner)
     specs = [cell_spec(name) for name in arguments.cells]
     points = load_points(arguments.unseen / f"{corner.name}.json") if not arguments.no_unseen else {}
+    latches = [spec.name for spec in specs if spec.latch is not None]
+    constraint_points = {}
+    if latches and not arguments.no_unseen:
+        constraint_points = load_constraint_points(arguments.unseen / f"constraints_{corner.name}.json")
 
     # a subset run never replaces a fuller library
     out = arguments.out / f"{library_name(corner)}.lib"
@@ -69,7 +74,7 @@ def _characterise(arguments) -> int:
 
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as executor:
-        results = characterise(settings, corner, specs, executor, points, arguments.netlists)
+        results = characterise(settings, corner, specs, executor, points, arguments.netlists, constraint_points)
 
     command = characterise_command(corner.name, arguments.cells, arguments.no_unseen)
     text = build_library(corner, results, command)
@@ -82,6 +87,7 @@ def _characterise(arguments) -> int:
             "tables": {t.arc.key(t.in_edge): {"slews": len(t.slews), "loads": len(t.loads),
                                                          "rounds": t.rounds} for t in result.tables},
             **({"power": power_summary(result.power)} if result.power is not None else {}),
+            **({"constraints": constraint_summary(result.constraints)} if result.constraints is not None else {}),
         } for result in results}}
     unseen = {result.spec.name: {t.arc.key(t.in_edge): t.unseen for t in result.tables}
               for result in results}
@@ -89,6 +95,11 @@ def _characterise(arguments) -> int:
     folder = work / corner.name
     write_atomic(folder / "summary.json", json.dumps(summary, indent=1, sort_keys=True))
     write_atomic(folder / "unseen.json", json.dumps(unseen, indent=1, sort_keys=True))
+    constrained = {}
+    for result in results:
+        if result.constraints is not None:
+            constrained.update(unseen_results(result.constraints))
+    write_atomic(folder / "constraint_unseen.json", json.dumps(constrained, indent=1, sort_keys=True))
     write_atomic(out, text)
     print(f"wrote {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out} "
           f"({len(results)} cells, {time.monotonic() - started:.1f} s)")
@@ -96,25 +107,71 @@ def _characterise(arguments) -> int:
 
 
 def _unseen_points(arguments) -> int:
+    from .characterise.constraint import generate_points
     from .characterise.unseen import dump_points, generate
     from .liberty.writer import write_atomic
 
-    data = generate(arguments.library, arguments.seed, _count(arguments.count, "--count"))
-    data["generator"] = (f"basalt-arrival unseen-points --library {arguments.library} "
-                         f"--seed {arguments.seed} --count {arguments.count}")
+    count = _count(arguments.count, "--count")
+    data = generate(arguments.library, arguments.seed, count)
+    generator = f"basalt-arrival unseen-points --library {arguments.library} --seed {arguments.seed} --count {count}"
+    data["generator"] = generator
     write_atomic(arguments.output, dump_points(data))
     print(f"wrote {arguments.output}")
+    if arguments.constraint_output:
+        latches = sorted(set(_library_cells(arguments.library)) & _latch_names())
+        if len(latches) != 1:
+            raise BasaltError(f"{arguments.library}: {len(latches)} latch cells, the constraint points take one")
+        constraint = generate_points(arguments.library, latches[0], arguments.seed, count)
+        constraint["generator"] = f"{generator} --constraint-output {arguments.constraint_output}"
+        write_atomic(arguments.constraint_output, dump_points(constraint))
+        print(f"wrote {arguments.constraint_output}")
     return 0
 
 
 def _unseen_gate(arguments) -> int:
+    from .characterise.constraint import judge_unseen, unseen_report
     from .characterise.unseen import judge, report
+
+    latches = sorted(set(_library_cells(arguments.library)) & _latch_names())
+    if latches and not (arguments.constraint_points and arguments.constraint_results):
+        raise BasaltError(f"{arguments.library} holds {', '.join(latches)}, whose constraint tables need "
+                          f"--constraint-points and --constraint-results")
 
     rows = judge(arguments.library, arguments.points, arguments.results)
     print(report(rows))
     failed = [row for row in rows if not row.passed]
-    print(f"unseen points: {len(rows) - len(failed)} of {len(rows)} tables within 5% or 2 ps")
+    print(f"unseen points: {len(rows) - len(failed)} of {len(rows)} delay and slew tables within 5% or 2 ps")
+    if arguments.constraint_points or arguments.constraint_results:
+        constraint_rows = judge_unseen(arguments.library, arguments.constraint_points, arguments.constraint_results)
+        print()
+        print(unseen_report(constraint_rows))
+        missed = [row for row in constraint_rows if not row.passed]
+        print(f"unseen points: {len(constraint_rows) - len(missed)} of {len(constraint_rows)} constraint tables "
+              f"within 5% or 2 ps")
+        failed += missed
     return 1 if failed else 0
+
+
+def _constraint_check(arguments) -> int:
+    from .characterise.checks import summary_cells
+    from .characterise.constraint import second_definition_report, second_definition_rows
+    from .characterise.report import read_json
+
+    cells = summary_cells(read_json(arguments.summary, "characterisation summary"), arguments.summary)
+    latches = {name: entry.get("constraints") for name, entry in cells.items() if name in _latch_names()}
+    if not latches:
+        raise BasaltError(f"{arguments.summary}: no latch, so no constraints to check")
+    rows = []
+    for name, summary in sorted(latches.items()):
+        rows += second_definition_rows(summary, f"{arguments.summary}: {name}")
+    print(second_definition_report(rows))
+    return 0 if all(row.passed for row in rows) else 1
+
+
+def _latch_names() -> set[str]:
+    from .characterise.cells import CELLS
+
+    return {name for name, spec in CELLS.items() if spec.latch is not None}
 
 
 def _capacitance_check(arguments) -> int:
@@ -290,18 +347,29 @@ def build_parser() -> argparse.ArgumentParser:
     points.add_argument("--output", type=Path, required=True, help="point file to write")
     points.add_argument("--seed", type=int, default=20261219, help="seed of the random draw")
     points.add_argument("--count", type=int, default=20, help="points a table")
+    points.add_argument("--constraint-output", type=Path,
+                        help="point file of the latch's constraint tables to write as well")
     points.set_defaults(handler=_unseen_points)
 
     gate = command("unseen-gate", "worst unseen-point error of every table, against 5%% or 2 ps")
     gate.add_argument("--library", type=Path, required=True, help="Liberty to judge")
     gate.add_argument("--points", type=Path, required=True, help="committed unseen points of the corner")
     gate.add_argument("--results", type=Path, required=True, help="unseen.json of the characterisation run")
+    gate.add_argument("--constraint-points", type=Path,
+                      help="committed unseen points of the latch's constraint tables (needed with a latch)")
+    gate.add_argument("--constraint-results", type=Path,
+                      help="constraint_unseen.json of the characterisation run (needed with a latch)")
     gate.set_defaults(handler=_unseen_gate)
 
     check = command("capacitance-check",
                     "pin and receiver capacitance against their second definitions, within 10%%")
     check.add_argument("--summary", type=Path, required=True, help="summary.json of the characterisation run")
     check.set_defaults(handler=_capacitance_check)
+
+    second = command("constraint-check", "the latch's setup and hold against direct transients at the found value, "
+                                         "short of it by the bound and 30%% short")
+    second.add_argument("--summary", type=Path, required=True, help="summary.json of the characterisation run")
+    second.set_defaults(handler=_constraint_check)
 
     power = command("power-check", "leakage at a thousandth of gmin, one state against the ground return, and every "
                                    "probed energy against a longer window; a failure listed on the pending list is "

@@ -1,5 +1,5 @@
 import math
-from concurrent.futures import Executor
+from concurrent.futures import Executor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,6 +13,7 @@ from . import grid
 from .cells import EXTRACTED, Arc, CellSpec
 from .decks import (POINTS_PER_DECK, RC_EDGE, DeckContext, Point, arc_decks, capacitance_deck, capacitance_rc_deck,
                     receiver_capacitance_decks, receiver_capacitance_rc_deck, receiver_capacitance_series_deck)
+from .constraint import ConstraintResult, characterise_constraints
 from .power import PowerResult, characterise_power
 from .receiver import (point_tag, receiver_loads, receiver_slews, receiver_tables, second_definition,
                        series_definition)
@@ -52,6 +53,7 @@ class CellResult:
     capacitance_rc: dict[str, dict]
     tables: list[ArcTables]
     power: PowerResult | None = None
+    constraints: ConstraintResult | None = None
 
 
 class SlewModel:
@@ -265,10 +267,26 @@ def _split(lines: list[float], intervals: list[int]) -> tuple[list[float], list[
 
 def characterise(settings: Settings, corner: Corner, specs: list[CellSpec], executor: Executor | None,
                  unseen: dict[str, dict[str, list[tuple[float, float]]]],
-                 netlists: Path = EXTRACTED) -> list[CellResult]:
+                 netlists: Path = EXTRACTED, constraint_points: dict | None = None) -> list[CellResult]:
     """Characterise cells at one corner: max capacitance, pin and receiver capacitance, refined grids, unseen points,
-    power and leakage."""
+    the latch's constraints, power and leakage."""
     contexts = [DeckContext(spec, corner, settings.spice_options, netlists=netlists) for spec in specs]
+
+    # The constraint bisections wait on their own rounds, so they run beside the delay grids from a thread of their
+    # own and share the executor's workers.
+    with ThreadPoolExecutor(max_workers=1) as side:
+        constraints = {context.cell.name: side.submit(characterise_constraints, context, executor,
+                                                      (constraint_points or {}).get(context.cell.name, {}))
+                       for context in contexts if context.cell.latch is not None}
+        results = _characterise(settings, contexts, executor, unseen)
+        for result in results:
+            if result.spec.name in constraints:
+                result.constraints = constraints[result.spec.name].result()
+    return results
+
+
+def _characterise(settings: Settings, contexts: list[DeckContext], executor: Executor | None,
+                  unseen: dict[str, dict[str, list[tuple[float, float]]]]) -> list[CellResult]:
     maxcap = find_max_capacitance(contexts, executor)
 
     sweeps: list[Sweep] = []
