@@ -5,6 +5,7 @@ import pytest
 from basalt_arrival.characterise.report import kit_medians, write_report
 from basalt_arrival.errors import BasaltError
 
+from test_power import summary as power_summary
 from test_unseen_gate import CELL, LIBRARY, write_case
 
 CORNER = "tt_025C_1v80"
@@ -18,7 +19,8 @@ def case(tmp_path, command=COMMAND):
     results.rename(work / CORNER / "unseen.json")
     cells = {CELL: {"max_capacitance": 10e-15, "capacitance": {"A": {"rise_cap": 2e-15, "fall_cap": 2e-15}},
                     "capacitance_second": {"A": {"rise_cap": 2e-15, "fall_cap": 2e-15}},
-                    "tables": {"A/rise": {"slews": 2, "loads": 2, "rounds": 0}}}}
+                    "tables": {"A/rise": {"slews": 2, "loads": 2, "rounds": 0}},
+                    "power": power_summary()["cells"]["cell"]["power"]}}
     summary = {"corner": CORNER, "cells": cells}
     if command is not None:
         summary["command"] = command
@@ -68,6 +70,7 @@ def test_report_records_the_whole_command(tmp_path):
     text = write_report(CORNER, LIBRARY, points, work, signoff)
     assert f"Library built by `{COMMAND}`" in text
     assert "| b | 3 | 10.00 | +5.00 |" in text
+    assert "| energy | test_inv | Y/A/- rise_power | 6e-14 | 6e-14 | 0.000 | 10 |" in text
 
 
 @pytest.mark.parametrize("command", [None, f"basalt-arrival characterise --corner ss_100C_1v60 --cells {CELL}"])

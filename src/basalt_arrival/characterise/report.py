@@ -10,6 +10,8 @@ from ..config import ROOT
 from ..errors import BasaltError
 from ..spice.cache import ngspice_version
 from .checks import capacitance_rows
+from .constraint import judge_unseen, second_definition_rows
+from .power import KINDS, power_rows, worst_power_row
 from .unseen import judge
 
 
@@ -76,11 +78,18 @@ def kit_medians(path: Path) -> list[KitMedian]:
                       100 * statistics.median(s for _, s in pairs)) for cell, pairs in sorted(errors.items())]
 
 
-def write_report(corner: str, library: Path, points: Path, work: Path, signoff_report: Path) -> str:
+def write_report(corner: str, library: Path, points: Path, work: Path, signoff_report: Path,
+                 constraint_points: Path | None = None) -> str:
     rows = judge(library, points, work / corner / "unseen.json")
     summary_path = work / corner / "summary.json"
     summary = read_json(summary_path, "characterisation summary")
     capacitance = capacitance_rows(summary, summary_path)
+    power = power_rows(summary, summary_path)
+    latches = {cell: entry["constraints"] for cell, entry in summary["cells"].items() if "constraints" in entry}
+    constraint_rows = []
+    if latches:
+        constraint_points = constraint_points or points.with_name(f"constraints_{points.name}")
+        constraint_rows = judge_unseen(library, constraint_points, work / corner / "constraint_unseen.json")
     command = summary.get("command")
     if not isinstance(command, str) or f"--corner {corner} " not in command:
         raise BasaltError(f"{summary_path}: no characterise command for corner {corner}")
@@ -118,6 +127,23 @@ def write_report(corner: str, library: Path, points: Path, work: Path, signoff_r
         lines.append(f"| {row.cell} | {row.related} | {row.table} | {row.slew * 1e12:.1f} | {row.load * 1e15:.2f} | "
                      f"{row.library * 1e12:.2f} | {row.simulated * 1e12:.2f} | {row.error * 1e12:.2f} | "
                      f"{percent:.2f} | {row.bound * 1e12:.2f} | {'pass' if row.passed else 'FAIL'} |")
+    if constraint_rows:
+        lines += ["", "Constraint tables, by SLEEP_B slew and D slew (the pulse width by SLEEP_B slew alone).", "",
+                  "| cell | table | SLEEP_B slew (ps) | D slew (ps) | Liberty (ps) | ngspice (ps) | error (ps) | "
+                  "bound (ps) | verdict |", "|---|---|---|---|---|---|---|---|---|"]
+        for row in constraint_rows:
+            constrained = f"{row.point[1] * 1e12:.1f}" if len(row.point) > 1 else ""
+            lines.append(f"| {row.cell} | {row.table} | {row.point[0] * 1e12:.1f} | {constrained} | "
+                         f"{row.library * 1e12:.2f} | {row.simulated * 1e12:.2f} | {row.error * 1e12:.2f} | "
+                         f"{row.bound * 1e12:.2f} | {'pass' if row.passed else 'FAIL'} |")
+    for cell, constraints in sorted(latches.items()):
+        direct = second_definition_rows(constraints, f"{summary_path}: {cell}")
+        lines += ["", f"Second definition of {cell}'s setup and hold: at each table's found value a plain "
+                  f"transient must work, and short of it by the bound and by 30% it must be disturbed.", "",
+                  "| table | found (ps) | verdict |", "|---|---|---|"]
+        for row in direct:
+            lines.append(f"| {row.table} | {row.found * 1e12:.3f} | "
+                         f"{'agrees' if row.passed else 'FAIL: ' + '; '.join(row.problems)} |")
     lines += ["", "## Pin capacitance", "",
               "Charge from the ramp source over the swing, against charge through a resistor from a step "
               "(second definition), bound 10%.", "",
@@ -125,6 +151,16 @@ def write_report(corner: str, library: Path, points: Path, work: Path, signoff_r
     for row in capacitance:
         lines.append(f"| {row.cell} | {row.pin} | {row.edge} | {row.liberty * 1e15:.3f} | {row.second * 1e15:.3f} | "
                      f"{100 * row.error:.2f} | {'pass' if row.passed else 'FAIL'} |")
+    lines += ["", "## Power and leakage", "",
+              "Leakage at gmin against a thousandth of it (1%), one state a cell against the current returned "
+              "through the grounds (1%), and each internal energy at one point against a window three times as "
+              "long (10%). The worst of each kind, and every row past its bound:", "",
+              "| kind | cell | figure | first | second | error (%) | bound (%) |", "|---|---|---|---|---|---|---|"]
+    shown = [worst_power_row(power, kind) for kind in KINDS]
+    shown += [row for row in power if not row.passed and row not in shown]
+    for row in shown:
+        lines.append(f"| {row.kind} | {row.cell} | {row.name} | {row.first:.5g} | {row.second:.5g} | "
+                     f"{100 * row.error:.3f} | {100 * row.bound:g} |")
     lines += ["", "## Sign-off", "", f"Verdict: {signoff['verdict']}.", ""]
     for item in signoff["reference"]:
         lines.append(f"- Kit median, {item['name']}: {item['text']} ({item['status']}).")
