@@ -35,13 +35,15 @@ def case(tmp_path, command=COMMAND):
     return points, work, signoff
 
 
-# errors 10%, 5% and -20% for cell b: median 5%, signed median 5%; cell a: 2% and -4%, median 3%, signed -1%
+# errors 10%, 5% and -20% for cell b: median 5%, signed median 5%; cell a: 2% and -4%, median 3%, signed -1%, and a
+# constraint that does not count
 REFERENCE = """cell,arc,timing_type,table,index,own_ps,kit_ps
 b,A-X,combinational,cell_rise,0 0,110,100
 b,A-X,combinational,cell_rise,0 1,105,100
 b,A-X,combinational,cell_fall,0 0,40,50
 a,A-Y,combinational,cell_rise,0 0,51,50
 a,A-Y,combinational,cell_fall,0 0,48,50
+a,D-SLEEP_B,setup_falling,rise_constraint,0 0,10,1
 """
 
 
@@ -55,8 +57,10 @@ def test_kit_medians_by_cell(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    (None, "missing"), ("cell,own_ps\nb,1\n", "columns"), ("cell,own_ps,kit_ps\n", "no entries"),
-    ("cell,own_ps,kit_ps\nb,1.2.3,100\n", "garbled"), ("cell,own_ps,kit_ps\nb,1,0\n", "garbled")])
+    (None, "missing"), ("cell,table,own_ps\nb,cell_rise,1\n", "columns"),
+    ("cell,table,own_ps,kit_ps\n", "no entries"),
+    ("cell,table,own_ps,kit_ps\nb,cell_rise,1.2.3,100\n", "garbled"),
+    ("cell,table,own_ps,kit_ps\nb,cell_fall,1,0\n", "garbled")])
 def test_kit_medians_refuse_bad_input(tmp_path, text, message):
     path = tmp_path / "reference.csv"
     if text is not None:

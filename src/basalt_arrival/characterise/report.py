@@ -43,6 +43,9 @@ def _signoff(report_path: Path) -> dict:
         raise BasaltError(f"{report_path}: no {missing} section") from None
 
 
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
 @dataclass
 class KitMedian:
     cell: str
@@ -55,16 +58,20 @@ def kit_medians(path: Path) -> list[KitMedian]:
     """Each cell's median error against the kit's tables, from sign-off's reference entries.
 
     The error of an entry is |ours - kit| / |kit|, as sign-off's median takes
-    it; the signed median says on which side of the kit the cell lies.
+    it; the signed median says on which side of the kit the cell lies. Only
+    delay and slew entries count, as in sign-off's median; constraints, whose
+    definitions differ from the kit's, are left out.
     """
     if not path.is_file():
         raise BasaltError(f"sign-off reference entries missing: {path}")
     errors: dict[str, list[tuple[float, float]]] = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"cell", "own_ps", "kit_ps"} <= set(reader.fieldnames):
-            raise BasaltError(f"{path}: no cell, own_ps and kit_ps columns")
+        if not reader.fieldnames or not {"cell", "table", "own_ps", "kit_ps"} <= set(reader.fieldnames):
+            raise BasaltError(f"{path}: no cell, table, own_ps and kit_ps columns")
         for line, row in enumerate(reader, start=2):
+            if row["table"] not in DELAY_TABLES:
+                continue
             try:
                 own, kit = float(row["own_ps"]), float(row["kit_ps"])
                 if not row["cell"] or kit == 0:
@@ -165,8 +172,9 @@ def write_report(corner: str, library: Path, points: Path, work: Path, signoff_r
     for item in signoff["reference"]:
         lines.append(f"- Kit median, {item['name']}: {item['text']} ({item['status']}).")
     lines.append(f"- Arcs: {arcs_passed} of {len(arcs)} items passed.")
-    lines += ["", "Each cell's median against the kit's tables, from sign-off's reference entries. A negative signed "
-              "median means our tables, and ngspice on the extracted netlist, are faster than the kit's.", "",
+    lines += ["", "Each cell's median against the kit's delay and slew tables, from sign-off's reference entries. A "
+              "negative signed median means our tables, and ngspice on the extracted netlist, are faster than the "
+              "kit's.", "",
               "| cell | entries | median error (%) | signed median (%) |", "|---|---|---|---|"]
     for median in medians:
         lines.append(f"| {median.cell} | {median.entries} | {median.error_pct:.2f} | {median.signed_pct:+.2f} |")
