@@ -172,8 +172,12 @@ nothing in them was simulated.
        time.
        The 80 stage decks ran in 166 s of a 494 s clean-clone CI run on 2
        cores at commit 7afd311, about 1.8 s of ngspice CPU a deck rather
-       than the 7 s first estimated. The bisection waits for the latch
-       (``basalt:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80/present``).
+       than the 7 s first estimated. The latch's setup and hold bisect 14
+       steps over −2 ns to +2 ns (0.244 ps) inside one ngspice deck a few
+       points, so the models load once for all steps of a point. The five
+       cells' characterisation, constraints and power included, ran in
+       CI_CHAR on 2 cores from an empty cache, so CI characterises the
+       whole library rather than a sample.
    * - 1.8
      - Leakage was to be taken at a gmin that nothing tied to the one
        sign-off uses. isobufsrc_4 leaks 33.7 pW at 1e-12 and 4.5 pW at 1e-15,
@@ -463,7 +467,29 @@ builds those parts.
        run at 1e-12 failing (isobufsrc_4 at 2.4 to 12 times), and the
        inverter's miss at 1e-15. Every characterisation deck ran again at
        1e-16.
-ROW17
+   * - 17
+     - Constraint tables were checked at one point only, within 5 ps, wider
+       than the 2 ps the specification allows at these values (the kit's
+       latch hold is 13.0 ps and its setup 0.8 ps), and never between grid
+       points.
+     - moderate
+     - Constraint tables get unseen points and refinement as the delay
+       tables do, bisected in the same decks, and are held to 5% or 2 ps,
+       whichever is larger.
+     - Unseen-point gate on the constraint tables, with a case just past
+       2 ps.
+     - Fixed. Setup, hold and pulse width are refined for three rounds from
+       a 4 by 4 start (the setup and hold grids end between 7 by 10 and 9
+       by 9) and 20 unseen points a table, drawn with the fixed seed, are
+       bisected in the same decks. ``unseen-gate`` holds all five tables in
+       CI, the worst at 1.30 ps against a 2.21 ps bound (hold, D rising),
+       and ``test_gate_just_past_two_picoseconds_fails`` in
+       ``tests/test_constraint.py`` holds the bound. With one or two
+       rounds instead of three, three and two tables failed the gate.
+       ``constraint-check`` runs each table's found value at one grid
+       point as a plain transient, which must work, and short of it by the
+       bound and by 30%, which must be disturbed; all four tables agree.
+
 Review of the timing design
 ---------------------------
 

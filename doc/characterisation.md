@@ -88,6 +88,31 @@ Every plain capacitor is read back within 0.002%. The reported resistor-timing f
 
 The series probe sees the same ramp as the table, so its close agreement checks the probe, the window and the lookup, and not the stimulus, which both share. It catches a factor of 2. At 50 ps it cannot see a swap of the rising and falling second capacitance, which differ there by 0.6% in both cells, nor a swap of the first and second rising capacitance, which differ by 4.4% for clkinvkapwr_8 and 0.5% for clkbufkapwr_2. A swap of the first and second falling capacitance would show as 25% and 14%, and fail. At 5 fF the load axis is near its light end, where the tables change little with load, so the probes check the lookup in load but not the fall of the second capacitance at heavy loads. A load axis written in reverse order would put clkinvkapwr_8's second capacitances at 17.4 fF rising and 19.7 fF falling at 50 ps and 5 fF, 20% and 9% under the probes, so the rising row would fail and the falling one would not.
 
+## Setup, hold and pulse width
+
+The latch's constraints are found by bisection inside ngspice: a deck holds a few table points, and for each it runs the 14 steps of its bisection with `alterparam`, `reset`, `tran` and `meas` in the control block, so the models load once for all of them. Every bisection halves −2 ns to +2 ns 14 times (0.244 ps) and keeps the passing end of the last interval, so a value is at most one step pessimistic. The pulse width halves 0 to 2 ns (0.122 ps). Q carries 5 fF in every constraint deck.
+
+Setup and hold are measured between the 50% crossings of D and SLEEP_B. The setup value is SLEEP_B's crossing minus D's and the hold value D's crossing minus SLEEP_B's, so a larger value always gives the latch more time. Each run starts with SLEEP_B high, the latch transparent and Q at the old level of D, and then moves D to its new level at the trial offset from SLEEP_B's falling edge. The reference delay is the D to Q delay with SLEEP_B held high, the delay of a D that arrives long before the closing edge, taken in the same deck at the point's D slew.
+
+| check | the latch works when |
+|---|---|
+| `setup_falling` | Q has moved 50% of the way to the new D by D's crossing plus 1.1 times the reference delay (the D to Q delay grows by no more than 10%), and 90% by the end of the run |
+| `hold_falling` | Q never moves more than 10% of the rail from its old level (Q does not switch, so there is no delay to degrade) |
+| `min_pulse_width` of SLEEP_B high | from a closed latch that holds the opposite of D (set by `.ic` on the storage node), Q has moved 50% of the way by SLEEP_B's rising crossing plus 1.1 times the SLEEP_B to Q delay of a pulse that does not end, and 90% by the end; the table takes the wider of writing 1 and writing 0 |
+
+`rise_constraint` is D rising and `fall_constraint` D falling. The tables are indexed by `related_pin_transition` (SLEEP_B) and `constrained_pin_transition` (D), and the pulse width by the SLEEP_B slew alone. The grids start at four log-spaced slews from 5 ps to 1.5 ns and are refined for three rounds by the rule of the delay tables. With one or two rounds, three and two of the five tables failed the unseen-point gate. The step is a twenty-fifth of the faster input ramp, but no finer than 2 ps, and 10 ps while the bisection's interval is wider than 50 ps. Against 0.5 ps steps throughout, this moved 78 values at 13 points spread over the grids by 0.49 ps at most. Every run ends off the grid of whole and half steps after its last breakpoint, because ngspice 45 stops with "timestep too small" on an end that falls on it.
+
+| table | grid | at (5 ps, 5 ps) | at (5 ps, 1.5 ns) | at (1.5 ns, 5 ps) | at (1.5 ns, 1.5 ns) |
+|---|---|---|---|---|---|
+| setup, D rising | 8 × 9 | −8.3 | 189.9 | −419.2 | −264.6 |
+| setup, D falling | 8 × 5 | 239.5 | 666.3 | 47.9 | 391.8 |
+| hold, D rising | 7 × 10 | 31.3 | −152.3 | 448.0 | 301.3 |
+| hold, D falling | 9 × 9 | −182.9 | −599.4 | 82.5 | −304.0 |
+
+Values are in ps at (SLEEP_B slew, D slew), from the characterisation run of 2026-12-20 on the tree of commit 634d7fa. The pulse width is 233.5, 232.3, 231.9, 310.4 and 351.1 ps at SLEEP_B slews of 5, 33.5, 224.1, 862.0 and 1500 ps. Writing 0 over a stored 1 sets every point.
+
+`constraint-check` is the second definition. At SLEEP_B and D slews of 33.5 ps each table's found value is run as a plain transient with no bisection, where the latch must work, and short of it by the bound (5% or 2 ps) and by 30% of its size, where it must be disturbed. The edge spacing read back from the crossings must match the placed spacing within 0.05 ps, and the reference delay from a second latch held open must match the bisection's within 1%. All four tables agree, with the spacing read back within 0.001 ps. Sign-off's arcs check re-simulates one grid point of each table and passes. It takes "30% short" as 30% of the value's size, whatever its sign, as we do. Below 0.81 ps that offset falls inside the last bisection step and cannot be promised, and no grid point lies there. Four points lie within 3 ps of zero (setup rising −0.98 ps, hold falling −1.22 and 2.93 ps, hold rising −1.95 ps), where 30% short is less than a step beyond the last failing trial.
+
 ## Power and leakage
 
 Leakage is taken for every input state of each cell from one operating point a state, with each state's instance on its own supplies, as the sum of the current from every supply at the rail times the rail. The n-well counts as a supply because in some states most of the leakage flows from VPB (isobufsrc_4 with A and SLEEP low draws 10.8 of its 11.0 pW there). The KAPWR cells draw from KAPWR, VPB and VPWR alike. For the latch the six (D, SLEEP_B, Q) states of the kit's Liberty are taken, with `.nodeset` on the storage node to choose Q, because with SLEEP_B low the operating point otherwise settles in one state whatever Q is wanted. A state is refused when the output does not sit at the level that the state names. `cell_leakage_power` is the mean of the states.
@@ -120,10 +145,18 @@ Decks run on a `concurrent.futures` thread pool with one worker a core. Each wor
 
 ## Unseen points
 
-`tests/cases/unseen/tt_025C_1v80.json` holds 20 points a table, drawn log-uniformly inside each grid with seed 20261219 and kept clear of every grid line by 1% of the interval. `make unseen-points` writes it from the committed library, and it is redrawn only when a grid changes. The points run in the grid decks of the first round. The gate (`basalt-arrival unseen-gate`) prints the worst error of each delay and slew table and fails when one is over 5% or 2 ps, whichever is larger. It also fails when a point is missing, was not simulated, or lies on or outside the grid.
+`tests/cases/unseen/tt_025C_1v80.json` holds 20 points a delay and slew table, and `tests/cases/unseen/constraints_tt_025C_1v80.json` 20 points a constraint table, drawn log-uniformly inside each grid with seed 20261219 and kept clear of every grid line by 1% of the interval. `make unseen-points` writes both from the committed library, and they are redrawn only when a grid changes. The points run in the grid decks of the first round, and the constraint points are bisected in the same decks as the grid. The gate (`basalt-arrival unseen-gate`) prints the worst error of each delay, slew and constraint table and fails when one is over 5% or 2 ps, whichever is larger. It also fails when a point is missing, was not simulated, or lies on or outside the grid.
 
 ## Kit median
 
-The Sign-off section of the characterisation report quotes sign-off's `reference` check. In the sign-off run of 2026-12-19 (commit 5b2dfb7) it reads "Kit median, tt_025C_1v80/extracted: 4.5519 % (at most 10), the median of 620 entries", and names clkinvkapwr_8 as the cell furthest from the kit's tables, at 6.78%. As `signoff help models` and `signoff help limits` describe the check, it takes the delays and slews of our Liberty and sets each against the kit's own table of the same cell, arc and corner. Every such pair is one entry, and the figure is the median of their errors over all cells of the corner. The check covers kit cells at the corners the kit ships (`signoff help checks`). The 10% limit is the specification's, for netlists extracted with parasitics as ours are (sign-off's `reference_extracted_pct`). Plain netlists would be held to 25%. The help pages do not say at which slews and loads the entries are taken. We have not read sign-off's per-entry list (`models/reference.CORNER.csv` in its output folder), so the 620 entries are not broken down here.
+The Sign-off section of the characterisation report quotes sign-off's `reference` check. In the sign-off run of 2026-12-20 on the five-cell library of commit 634d7fa it reads "Kit median, tt_025C_1v80/extracted: 4.8555 % (at most 10), the median of 2100 entries", and names clkinvkapwr_8 as the cell furthest from the kit's tables, at 6.78%. The check takes the delays and slews of our Liberty and sets each against the kit's own table of the same cell, arc and corner. Every such pair is one entry, and the figure is the median of their errors, |ours − kit| / |kit|, over all cells of the corner. The 10% limit is the specification's, for netlists extracted with parasitics as ours are (sign-off's `reference_extracted_pct`). Plain netlists would be held to 25%. Sign-off writes the entries to `models/reference.CORNER.csv` in its output folder, and the report takes each cell's median from there, with its sign. Constraint entries are in that file too, but sign-off leaves them out of its median because their definitions differ from the kit's (its note puts them 32% from the kit's at the median), and so does the report.
 
-The median is mostly the kit's own offset, not an error of ours. Our tables follow ngspice on the extracted netlists, and the kit's tables are slower than ngspice on those netlists, by about 5.5% at tt_025C_1v80, 8% at ff_n40C_1v95 and 14% at ss_100C_1v60 (Design review, row 1.6). So our delays and slews sit below the kit's. Looked up at the kit's own 7 by 7 points, the library of commit 5b2dfb7 is below the kit at most of them, and clkbufkapwr_2's `cell_fall` is the exception, lying above the kit at most points. At tt the offset leaves room under the limit, but at ss it alone is larger than 10%. That is why each corner is measured for all five cells before it is built, and a corner that misses is left out and listed rather than the gate eased.
+| cell | entries | median error (%) | signed median (%) |
+|---|---|---|---|
+| clkbufkapwr_2 | 240 | 2.76 | −0.55 |
+| clkinvkapwr_8 | 380 | 6.78 | −6.78 |
+| inputiso0n_1 | 496 | 4.32 | +3.32 |
+| inputisolatch_1 | 464 | 4.80 | +4.10 |
+| isobufsrc_4 | 520 | 5.74 | −3.12 |
+
+The median is mostly the kit's own offset, not an error of ours. Our tables follow ngspice on the extracted netlists, and the kit's tables differ from ngspice on those netlists by about 5.5% at tt_025C_1v80, 8% at ff_n40C_1v95 and 14% at ss_100C_1v60 (Design review, row 1.6). The sign is not the same for every cell at tt. The KAPWR inverter and isobufsrc_4 come out faster than the kit, and inputiso0n_1 and the latch slower. A comparison at nine points of each table, made by hand on 2026-12-20 and not committed, put the rising output slews of those two cells 12% to 14% above the kit's. At tt the offset leaves room under the limit, but at ss it alone is larger than 10%. That is why each corner is measured for all five cells before it is built, and a corner that misses is left out and listed rather than the gate eased.
