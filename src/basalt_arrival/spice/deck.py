@@ -1,3 +1,5 @@
+from functools import lru_cache
+from pathlib import Path
 from string import Template
 
 from ..config import ROOT
@@ -8,8 +10,16 @@ DECKS = ROOT / "decks"
 
 def template(name: str) -> Template:
     path = DECKS / name
-    if not path.is_file():
-        raise SpiceError(f"deck template missing: {path}")
+    try:
+        status = path.stat()
+    except OSError:
+        raise SpiceError(f"deck template missing: {path}") from None
+    return _read(path, (status.st_mtime_ns, status.st_size))
+
+
+# one read a template and version, because a characterisation renders thousands of blocks
+@lru_cache(maxsize=None)
+def _read(path: Path, stamp: tuple[int, int]) -> Template:
     return Template(path.read_text())
 
 
