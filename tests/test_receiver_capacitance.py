@@ -742,9 +742,10 @@ def test_sta_complains_of_a_short_timing_table_in_our_liberty(tmp_path):
 
 def test_our_liberty_holds_every_arc(tmp_path):
     library = read_liberty(our_liberty())
+    # delay arcs; setup, hold and pulse width carry no receiver model
     arcs = [(cell, pin, timing) for cell in library.cells.values() for pin in cell.pins.values()
-            for timing in pin.timings]
-    assert arcs
+            for timing in pin.timings if timing.cell_rise is not None]
+    assert len(arcs) == 8
     for cell, output, timing in arcs:
         related = cell.pin(timing.related_pin)
         assert related.receiver_capacitance == {}, (cell.name, related.name)
