@@ -57,7 +57,7 @@ Everything a run writes goes to `build/`, apart from the virtual environment.
 | `build/random_trees/` | `scripts/random_trees.py` | the random trees' SPEF and the wire command's JSON |
 | `build/cache/liberty/` | `time` | each Liberty file read, pickled under the hash of the file and of the reader, about 7 MB for the kit's tt file; an entry from an older reader is not reused and can be deleted |
 
-`--out` moves the Liberty and `--work` the summary and the run folders. `$BASALT_RUN` moves the run folders when `--work` is not given, and `$BASALT_CACHE` moves the cache. On this 8-core machine a characterisation at tt took 52 s from an empty cache and about 2 s from a full one (2026-12-19). On 2026-12-20 a clean clone held to 2 cores (`taskset -c 0,1`) ran the steps of `make test` in 494 s at commit 7afd311: pytest 139 s (the timing cases run OpenSTA about a hundred times and parse the kit's Liberty once), characterisation 99 s from an empty cache, `signoff run` 52 s, the 80 stage decks 166 s and the random trees 27 s. A run stopped with Ctrl-C kills its ngspice processes, writes nothing and exits with 130.
+`--out` moves the Liberty and `--work` the summary and the run folders. `$BASALT_RUN` moves the run folders when `--work` is not given, and `$BASALT_CACHE` moves the cache. On this 8-core machine `scripts/bench_characterise.py` characterised the five cells at tt, constraints and power included, in 284 s from an empty cache and 12.9 s from a full one (2026-12-20, commit 0bbf493), against targets of 2 minutes and 10 s. The latch's constraint bisections take about 11 minutes of CPU, in rounds that each wait for their slowest deck, and the full-cache time is mostly rendering and hashing about a thousand decks. On 2026-12-20 a clean clone held to 2 cores (`taskset -c 0,1`) ran the steps of `make test` in 494 s at commit 7afd311: pytest 139 s (the timing cases run OpenSTA about a hundred times and parse the kit's Liberty once), characterisation 99 s from an empty cache, `signoff run` 52 s, the 80 stage decks 166 s and the random trees 27 s. A run stopped with Ctrl-C kills its ngspice processes, writes nothing and exits with 130.
 
 ## Sign-off
 
