@@ -1,7 +1,7 @@
 import math
 
 from basalt_arrival.characterise import grid
-from basalt_arrival.characterise.run import Sweep, _split
+from basalt_arrival.characterise.run import Sweep
 
 
 def sweep_of(function):
@@ -42,9 +42,9 @@ def test_curved_load_axis_splits_loads_only():
 
 
 def test_split_opens_both_halves():
-    lines, opened = _split([1.0, 2.0, 4.0, 8.0], [1])
+    lines, opened = grid.split([1.0, 2.0, 4.0, 8.0], [1])
     assert lines == [1.0, 2.0, 3.0, 4.0, 8.0]
     assert opened == [1, 2]
-    lines, opened = _split([1.0, 2.0, 4.0], [0, 1])
+    lines, opened = grid.split([1.0, 2.0, 4.0], [0, 1])
     assert lines == [1.0, 1.5, 2.0, 3.0, 4.0]
     assert opened == [0, 1, 2, 3]

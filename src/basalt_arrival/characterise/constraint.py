@@ -233,17 +233,6 @@ class Bisected:
     reference: float
 
 
-def _split(lines: list[float], intervals: list[int]) -> tuple[list[float], list[int]]:
-    """Lines with the named intervals halved, and the indices of the new halves."""
-    new_lines, opened = [], []
-    for index, value in enumerate(lines):
-        new_lines.append(value)
-        if index in intervals:
-            opened += [len(new_lines) - 1, len(new_lines)]
-            new_lines.append(0.5 * (value + lines[index + 1]))
-    return new_lines, opened
-
-
 @dataclass
 class ConstraintSweep:
     """One setup or hold table: its grid of SLEEP_B and D slews and every point bisected so far."""
@@ -304,8 +293,8 @@ class ConstraintSweep:
         constrained_mids = grid.midpoints(self.constrained, self.open_constrained)
         split_related = sorted(i for i, r in related_mids.items() if any(misses(r, c) for c in self.constrained))
         split_constrained = sorted(j for j, c in constrained_mids.items() if any(misses(r, c) for r in self.related))
-        self.related, self.open_related = _split(self.related, split_related)
-        self.constrained, self.open_constrained = _split(self.constrained, split_constrained)
+        self.related, self.open_related = grid.split(self.related, split_related)
+        self.constrained, self.open_constrained = grid.split(self.constrained, split_constrained)
         self.rounds += 1
         return bool(split_related or split_constrained)
 
@@ -341,7 +330,7 @@ class PulseSweep:
         split = sorted(i for i, slew in grid.midpoints(self.slews, self.open_slews).items()
                        if abs(table.at(related_pin_transition=slew) - self.value(slew))
                        > grid.allowed_error(self.value(slew), 0.5))
-        self.slews, self.open_slews = _split(self.slews, split)
+        self.slews, self.open_slews = grid.split(self.slews, split)
         self.rounds += 1
         return bool(split)
 
@@ -747,29 +736,13 @@ def load_points(path: Path) -> dict[str, dict[str, list[tuple[float, ...]]]]:
 
 
 @dataclass
-class ConstraintWorst:
+class ConstraintWorst(grid.AgainstSimulation):
     """The worst unseen point of one constraint table."""
     cell: str
     table: str
     point: tuple[float, ...]
     library: float
     simulated: float
-
-    @property
-    def error(self) -> float:
-        return abs(self.library - self.simulated)
-
-    @property
-    def bound(self) -> float:
-        return grid.allowed_error(self.simulated)
-
-    @property
-    def ratio(self) -> float:
-        return self.error / self.bound
-
-    @property
-    def passed(self) -> bool:
-        return self.error <= self.bound
 
 
 def worst_of(rows: list[ConstraintWorst], source: str = "unseen points") -> ConstraintWorst:

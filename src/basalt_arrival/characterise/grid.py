@@ -25,3 +25,34 @@ def midpoints(lines: list[float], intervals: list[int]) -> dict[int, float]:
 
 def key(value: float) -> float:
     return float(f"{value:.6g}")
+
+
+def split(lines: list[float], intervals: list[int]) -> tuple[list[float], list[int]]:
+    """Lines with the named intervals halved, and the indices of the new halves."""
+    new_lines, opened = [], []
+    for index, value in enumerate(lines):
+        new_lines.append(value)
+        if index in intervals:
+            opened += [len(new_lines) - 1, len(new_lines)]
+            new_lines.append(0.5 * (value + lines[index + 1]))
+    return new_lines, opened
+
+
+class AgainstSimulation:
+    """A library value against its simulation, held to the accuracy bound; needs `library` and `simulated`."""
+
+    @property
+    def error(self) -> float:
+        return abs(self.library - self.simulated)
+
+    @property
+    def bound(self) -> float:
+        return allowed_error(self.simulated)
+
+    @property
+    def ratio(self) -> float:
+        return self.error / self.bound
+
+    @property
+    def passed(self) -> bool:
+        return self.error <= self.bound

@@ -232,8 +232,8 @@ class Sweep:
         load_mids = grid.midpoints(self.loads, self.open_load)
         split_slew = sorted(i for i, slew in slew_mids.items() if any(misses(slew, l) for l in self.loads))
         split_load = sorted(j for j, load in load_mids.items() if any(misses(s, load) for s in self.slews))
-        self.slews, self.open_slew = _split(self.slews, split_slew)
-        self.loads, self.open_load = _split(self.loads, split_load)
+        self.slews, self.open_slew = grid.split(self.slews, split_slew)
+        self.loads, self.open_load = grid.split(self.loads, split_load)
         self.rounds += 1
         return bool(split_slew or split_load)
 
@@ -252,17 +252,6 @@ def receiver_arcs(spec: CellSpec) -> list[Arc]:
     for arc in spec.arcs:
         first.setdefault(arc.group(), arc)
     return list(first.values())
-
-
-def _split(lines: list[float], intervals: list[int]) -> tuple[list[float], list[int]]:
-    """Lines with the named intervals halved, and the indices of the new halves."""
-    new_lines, opened = [], []
-    for index, value in enumerate(lines):
-        new_lines.append(value)
-        if index in intervals:
-            opened += [len(new_lines) - 1, len(new_lines)]
-            new_lines.append(0.5 * (value + lines[index + 1]))
-    return new_lines, opened
 
 
 def characterise(settings: Settings, corner: Corner, specs: list[CellSpec], executor: Executor | None,

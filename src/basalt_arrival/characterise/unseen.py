@@ -21,7 +21,7 @@ class UnseenError(BasaltError):
 
 
 @dataclass
-class TableWorst:
+class TableWorst(grid.AgainstSimulation):
     cell: str
     table: str
     related: str
@@ -29,22 +29,6 @@ class TableWorst:
     load: float
     library: float
     simulated: float
-
-    @property
-    def error(self) -> float:
-        return abs(self.library - self.simulated)
-
-    @property
-    def bound(self) -> float:
-        return grid.allowed_error(self.simulated)
-
-    @property
-    def ratio(self) -> float:
-        return self.error / self.bound
-
-    @property
-    def passed(self) -> bool:
-        return self.error <= self.bound
 
 
 def input_edge(sense: str, out_edge: str) -> str:
