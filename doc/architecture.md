@@ -24,15 +24,15 @@ The calculator never starts ngspice, and the reference sees the calculator only 
 |---|---|---|
 | `src/basalt_arrival/liberty/` | Liberty reader (on `liberty-parser`), tables and interpolation, writer | built |
 | `src/basalt_arrival/spice/` | corner model lines, deck rendering, ngspice runner, deck cache | built |
-| `src/basalt_arrival/characterise/` | cell set-up, decks, grid refinement, max_capacitance, pin capacitance, unseen-point gate, library assembly, report | built for the two KAPWR cells |
+| `src/basalt_arrival/characterise/` | cell set-up, decks, grid refinement, max_capacitance, pin capacitance, unseen-point gate, library assembly, report | built for the five cells at tt |
 | `src/basalt_arrival/design/` | Verilog (through `pyslang`), SDC (in Python's Tcl interpreter), SPEF reader and writer | built |
 | `src/basalt_arrival/timing/` | timing graph, delay and arrival passes, wire timing, latch rules, trace-back, reports | built |
 | `src/basalt_arrival/sdf.py` | SDF writer | planned |
 | `src/basalt_arrival/wire/` | RC trees, wire descriptions, Elmore, moments, two-pole fit, reduced pi | built |
 | `src/basalt_arrival/reference/` | OpenSTA runs, path comparison, OpenSTA's wire delays by calculator, stage decks and the stage gate, random bare trees | built but for path decks |
-| `decks/` | SPICE deck templates | arcs, pin and receiver capacitance, stages, bare trees |
-| `tcl/` | OpenSTA scripts (paths read at six decimals, wire arcs by calculator); Yosys scripts | OpenSTA scripts built |
-| `verilog/` | one Verilog view a cell with a `specify` block | planned |
+| `decks/` | SPICE deck templates | arcs, pin and receiver capacitance, constraints, power and leakage, stages, bare trees |
+| `tcl/` | OpenSTA scripts (paths read at six decimals, wire arcs by calculator); Yosys scripts | built |
+| `verilog/` | one Verilog view a cell with a `specify` block, generated from the committed Liberty | built |
 | `lib/` | committed Liberty, one file a corner | tt_025C_1v80 only |
 | `signoff/` | sign-off configuration, copy of the locked limits, pending list | built |
 | `tests/` | pytest tests, `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted patches | unit tests and own cases built |
@@ -59,9 +59,9 @@ The netlists are the kit's layouts extracted by `signoff extract signoff/basalt.
 
 Delay runs from the input's 50% crossing to the output's. Slew is the 20% to 80% time divided by `slew_derate_from_library`, and the input is a straight ramp over `slew / 0.6`. Thresholds and levels follow each pin's `related_power_pin`, and KAPWR has its own source. Each arc starts on an 8 by 8 grid, log-spaced from 5 ps to 1.5 ns and from 0.5 fF to `max_capacitance`, the load at which the slower output edge reaches 1.5 ns at the fastest input. Up to three rounds of refinement then split every interval whose midpoint misses by more than half the bound (2.5% or 1 ps). Twenty committed unseen points a table, in `tests/cases/unseen/`, run in the same decks. Pin capacitance is the charge over the swing, checked against a second definition. The method is set out in Characterisation (sections Decks, Grid and Pin capacitance).
 
-Each timing arc also carries Liberty's receiver model for its input, the charge drawn between the 20% and 50% crossings and between 50% and 80%, over input slew and output load, each held to a second definition (Characterisation, section Receiver capacitance). Still to come are the latch's setup, hold and pulse width (bisection, 14 steps over ±2 ns, refined and checked at unseen points like delay tables), leakage states with `.nodeset` on the latch's storage node, and internal energy (`liberty:power_leakage`). One gmin is set in `[spice] options` of the sign-off configuration, and the deck renderer reads it from there. It is 1e-12 today. At that value most of a leakage figure is gmin current (Design review, row 1.8), so it will move to 1e-15 with the leakage tables, and each leakage state will also be taken at a thousandth of it and held within 1%.
+Each timing arc also carries Liberty's receiver model for its input, the charge drawn between the 20% and 50% crossings and between 50% and 80%, over input slew and output load, each held to a second definition (Characterisation, section Receiver capacitance). The other inputs of an arc sit at the one level that lets the related pin through, which for these cells is the only such level. The latch's enable arc is simulated once for each output edge, from a held state set with `.ic` on its storage node. The latch's setup, hold and pulse width are found by 14 bisection steps over ±2 ns inside one deck, refined and checked at unseen points like the delay tables, and held to direct transients at one point. Leakage is taken for every input state (the latch's six with `.nodeset` on the storage node), and internal energy for every timing group and for inputs that switch alone (Characterisation, sections Setup, hold and pulse width, and Power and leakage). One gmin is set in `[spice] options` of the sign-off configuration, and the deck renderer reads it from there. It is 1e-16, because each leakage state is also taken at a thousandth of it and held within 1%, and at 1e-15 two states missed that (Design review, row 12).
 
-Each corner is measured for all five cells before it is built, because the kit's tables are slower than ngspice on the extracted netlists, by a median of 13.7% at ss_100C_1v60 (Design review, row 1.6). A corner that misses the kit median is left out, with its `lib` dropped, and listed as `basalt:liberty:CORNER/present` with its median. The gate is not eased and `unlike_kit` is not set. A cell that misses is listed the same way under its own name. The library is written to `build/lib/basalt_lpflow__CORNER.lib` and committed as `lib/basalt_lpflow__CORNER.lib`. After a sign-off run, `basalt-arrival report` writes the characterisation report to `doc/reports/characterisation_CORNER.md` (for example `characterisation_tt_025C_1v80.md`), with the grids, the unseen-point and capacitance results and sign-off's figures, and it names the run, commit and tool versions that made them.
+Each corner is measured for all five cells before it is built, because the kit's tables are slower than ngspice on the extracted netlists, by a median of 13.7% at ss_100C_1v60 (Design review, row 1.6). A corner that misses the kit median is left out, with its `lib` dropped, and listed as `basalt:liberty:CORNER/present` with its median. The gate is not eased and `unlike_kit` is not set. A cell that misses is listed the same way under its own name. The library is written to `build/lib/basalt_lpflow__CORNER.lib` and committed as `lib/basalt_lpflow__CORNER.lib`. After a sign-off run, `basalt-arrival report` writes the characterisation report to `doc/reports/characterisation_CORNER.md` (for example `characterisation_tt_025C_1v80.md`), with the grids, the unseen-point, constraint, capacitance and power results and sign-off's figures, and it names the run, commit and tool versions that made them.
 
 ## Job pool and cache
 
@@ -91,7 +91,7 @@ The receivers' model, measured per arc over input slew and the receiver's own ou
 
 ## SDF and Verilog views
 
-Planned (`sdf:opensta`, `sdf:icarus`, `verilog:views`). The writer emits SDF 3.0 with `(TIMESCALE 1ns)`, an IOPATH a cell arc as `min:max:max` triples, an INTERCONNECT a driver and load, and SETUP, HOLD and WIDTH checks for the latch. Delays are written underated, because OpenSTA applies the SDC's derate itself. OpenSTA reads the file with `read_sdf` and no warning, and its arrivals must equal the sums of the written values. Icarus compiles each path twice, with `-gspecify -ginterconnect` and `-Tmin` or `-Tmax`, with views and testbench at `1ns/1fs`. Its arrivals must equal the written sums to half a digit per entry. A playback that equals an unannotated run, or a `vvp` log with an SDF message, fails. Icarus clips negative delays to zero, so such arcs are kept out of the playback and listed.
+The Verilog views are built: `scripts/verilog_views.py` writes one a cell from the committed Liberty, each delay and limit the table entry nearest 50 ps and 5 fF, and sign-off's `logic` check runs them against the transistors. The SDF writer is planned (`sdf:opensta`, `sdf:icarus`). It emits SDF 3.0 with `(TIMESCALE 1ns)`, an IOPATH a cell arc as `min:max:max` triples, an INTERCONNECT a driver and load, and SETUP, HOLD and WIDTH checks for the latch. Delays are written underated, because OpenSTA applies the SDC's derate itself. OpenSTA reads the file with `read_sdf` and no warning, and its arrivals must equal the sums of the written values. Icarus compiles each path twice, with `-gspecify -ginterconnect` and `-Tmin` or `-Tmax`, with views and testbench at `1ns/1fs`. Its arrivals must equal the written sums to half a digit per entry. A playback that equals an unannotated run, or a `vvp` log with an SDF message, fails. Icarus clips negative delays to zero, so such arcs are kept out of the playback and listed.
 
 ## Stage and path references
 
@@ -137,7 +137,7 @@ The 10% kit median, the 5% or 2 ps bound at unseen points and the 10% bound over
 
 ## Sign-off and CI
 
-Sign-off is the machine's `signoff` command. `signoff/basalt.toml` includes `signoff/basalt.limits.toml`, an exact copy of the locked file with the kind, kit, corners, cells and `parasitics = "c"`. Our file adds each built corner's `lib`, the `[[rebuilt]]` pair that compares the committed library with the fresh one, and the `[spice]` options. It also holds the `[[fault]]` entries. The Verilog views come later. While the pending list has rows the best verdict is SIGNOFF OPEN.
+Sign-off is the machine's `signoff` command. `signoff/basalt.toml` includes `signoff/basalt.limits.toml`, an exact copy of the locked file with the kind, kit, corners, cells and `parasitics = "c"`. Our file adds each built corner's `lib`, the `[[rebuilt]]` pair that compares the committed library with the fresh one, and the `[spice]` options. It also holds the `[[fault]]` entries and names the Verilog views in `[library]`. While the pending list has rows the best verdict is SIGNOFF OPEN.
 
 CI checks the machine tools and the kit, installs the Python packages into `.venv`, and runs the test command (`make test`), which runs these steps, prints each one's wall time and fails if any fails.
 
