@@ -65,7 +65,7 @@ The first three admittance moments give the O'Brien and Savarino pi: `C2 = y2² 
 
 ## The supported class
 
-A stage edge is in the supported class when its shielding figure and its receiver figure are both below their limits. The limits come from the fit half of the 38 nets: the two least-shielded stage edges of that half that miss a bound set them, the first by its receiver figure and the second by its shielding figure, so both stay outside. On the stage decks of 2026-12-20 that gives a shielding limit of 0.0163 and a receiver limit of 0.274, and 54 stage edges on met1, met2 and met3, 26 of them from the check half (`tests/cases/stages/gated.toml`). In CI, `stage-gate` holds every load edge of the class from both halves to the bounds, fails when a committed stage edge leaves the class or is not compared, fails when no load edge of the class has more than 2 ps of wire delay in ngspice (47 of 245 have, up to 14.7 ps), and fails when a class with stage edges outside has no pending row. The li1 stages, the long met1 stages and the falling edges into many clkinvkapwr_8 stand outside, listed by layer and driver with their errors (`wire:class:...`).
+A stage edge is in the supported class when its shielding figure and its receiver figure are both below their limits. The limits come from the fit half of the 38 nets: the two least-shielded stage edges of that half that miss a bound set them, the first by its receiver figure and the second by its shielding figure, so both stay outside. On the stage decks of 2026-12-20 that gives a shielding limit of 0.0163 and a receiver limit of 0.274, and 54 stage edges on met1, met2 and met3, 26 of them from the check half (`tests/cases/stages/gated.toml`). Each limit is the figure of a miss, so it is written again (`stage-gate --write-gated`) whenever the library's tables move. After gmin moved to 1e-16 the least-shielded miss, met1_chain4_buf2 falling, came out 1.4e-11 below its old figure and so inside the old limit, where its wire slew missed the bound by up to 3.2 ps (CI run of 2026-12-20 on 2 cores at commit f1571a1). Written again from that run, the limit moved by the same amount and the 54 stage edges stayed the same. In CI, `stage-gate` holds every load edge of the class from both halves to the bounds, fails when a committed stage edge leaves the class or is not compared, fails when no load edge of the class has more than 2 ps of wire delay in ngspice (47 of 245 have, up to 14.7 ps), and fails when a class with stage edges outside has no pending row. The li1 stages, the long met1 stages and the falling edges into many clkinvkapwr_8 stand outside, listed by layer and driver with their errors (`wire:class:...`).
 
 An earlier rule took the pair of limits that kept the most fit-half stage edges inside (0.0304 and 0.257). The check half then showed two misses inside: met1_tree3_inv8 falling, 5.2% short in wire slew, and met1_chain6_buf2 rising, 4.4 ps short in wire delay behind seven loaded receivers. The present rule was chosen after that, so the check half is no longer blind to it, and both stages stay outside and listed.
 
