@@ -175,9 +175,10 @@ nothing in them was simulated.
        than the 7 s first estimated. The latch's setup and hold bisect 14
        steps over −2 ns to +2 ns (0.244 ps) inside one ngspice deck a few
        points, so the models load once for all steps of a point. The five
-       cells' characterisation, constraints and power included, ran in
-       CI_CHAR on 2 cores from an empty cache, so CI characterises the
-       whole library rather than a sample.
+       cells' characterisation, constraints and power included, took
+       1037 s of a 1642 s clean-clone CI run held to 2 cores at commit
+       f1571a1, under the third of 60 minutes that would call for a
+       sample, so CI characterises the whole library.
    * - 1.8
      - Leakage was to be taken at a gmin that nothing tied to the one
        sign-off uses. isobufsrc_4 leaks 33.7 pW at 1e-12 and 4.5 pW at 1e-15,
