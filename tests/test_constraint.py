@@ -14,8 +14,9 @@ from basalt_arrival.characterise.constraint import (
     HOLD, KINDS, PULSE, SETUP, Bisected, ConstraintError, ConstraintResult, ConstraintSweep, ConstraintWorst,
     PulseSweep, UnseenError, judge_unseen, key, load_points, rule, second_definition_rows, short_of, table_key,
     works, worst_of)
+from basalt_arrival.characterise.library import latch_group, library_header
+from basalt_arrival.config import Corner
 from basalt_arrival.liberty.reader import read_liberty
-from basalt_arrival.liberty.writer import Group
 
 CELL = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 VDD = 1.8
@@ -200,28 +201,11 @@ def made_up_result() -> ConstraintResult:
 
 def probe_library(result: ConstraintResult) -> str:
     """A small library holding the latch with its constraint groups, as the kit structures the cell."""
-    library = Group("library", "basalt_constraint_probe")
-    library.complex("technology", '"cmos"')
-    library.attribute("delay_model", "table_lookup")
-    for name, unit in (("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1mA"),
-                       ("pulling_resistance_unit", "1kohm"), ("leakage_power_unit", "1nW")):
-        library.attribute(name, unit, quote=True)
-    library.complex("capacitive_load_unit", "1", '"pf"')
-    for edge in ("rise", "fall"):
-        library.attribute(f"input_threshold_pct_{edge}", 50)
-        library.attribute(f"output_threshold_pct_{edge}", 50)
-        library.attribute(f"slew_lower_threshold_pct_{edge}", 20)
-        library.attribute(f"slew_upper_threshold_pct_{edge}", 80)
-    library.attribute("slew_derate_from_library", 1.0)
-    library.attribute("nom_process", 1.0)
-    library.attribute("nom_temperature", 25.0)
-    library.attribute("nom_voltage", VDD)
-    for rail, value in (("VGND", 0.0), ("VNB", 0.0), ("VPB", VDD), ("VPWR", VDD)):
-        library.complex("voltage_map", f'"{rail}"', f"{value:g}")
+    library = library_header("basalt_constraint_probe", Corner("tt_025C_1v80", "tt", VDD, 25.0))
     templates = constraint.constraint_templates(library, result)
     cell = library.group("cell", CELL)
     cell.attribute("area", 13.7632)
-    constraint.latch_group(cell, "D", "SLEEP_B")
+    latch_group(cell, "D", "SLEEP_B")
     for pin, kind in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")):
         group = cell.group("pg_pin", pin)
         group.attribute("pg_type", kind)

@@ -1,13 +1,13 @@
 import dataclasses
 import re
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
 from basalt_arrival.characterise import power
 from basalt_arrival.characterise.cells import cell_spec
 from basalt_arrival.characterise.decks import DeckContext
+from basalt_arrival.characterise.library import library_header
 from basalt_arrival.characterise.power import (
     Edge, PowerResult, PowerRow, characterise_leakage, characterise_power, check_edge, edge_energy, energy_deck,
     energy_points, input_groups, leakage_deck, leakage_rows, leakage_states, leakage_values, output_groups,
@@ -16,7 +16,6 @@ from basalt_arrival.characterise.power import (
 from basalt_arrival.config import CELL_LIBRARY, Corner, gmin, kit_path, load_settings
 from basalt_arrival.errors import BasaltError, ConfigError, SpiceError
 from basalt_arrival.liberty import read_liberty
-from basalt_arrival.liberty.writer import Group
 from basalt_arrival.spice.deck import spice_number
 from basalt_arrival.spice.runner import Deck, run_all
 
@@ -380,18 +379,7 @@ def synthetic_result(name=LATCH) -> PowerResult:
 
 
 def small_library(results: dict[str, PowerResult]) -> str:
-    library = Group("library", "power_case")
-    library.complex("technology", '"cmos"')
-    library.attribute("delay_model", "table_lookup")
-    for name, unit in (("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1mA"),
-                       ("pulling_resistance_unit", "1kohm"), ("leakage_power_unit", "1nW")):
-        library.attribute(name, unit, quote=True)
-    library.complex("capacitive_load_unit", "1", '"pf"')
-    library.attribute("nom_process", 1.0)
-    library.attribute("nom_temperature", 25.0)
-    library.attribute("nom_voltage", 1.8)
-    for rail, volts in (("KAPWR", 1.8), ("VGND", 0), ("VNB", 0), ("VPB", 1.8), ("VPWR", 1.8)):
-        library.complex("voltage_map", f'"{rail}"', f"{volts:g}")
+    library = library_header("power_case", CORNER)
     templates = power_templates(library, results)
     for name, result in results.items():
         spec = result.spec

@@ -593,14 +593,6 @@ def constraint_templates(library: Group, result: ConstraintResult) -> dict[str, 
     return names
 
 
-def latch_group(cell: Group, data: str, enable: str) -> None:
-    """The cell's latch group, as the kit writes it for this cell; Q's function is then "IQ".
-
-    The group is added as text, because Group quotes a single name and this one has two.
-    """
-    cell.items.append(f'latch ("IQ","IQ_N") {{\n  data_in : "{data}";\n  enable : "{enable}";\n}}')
-
-
 def write_constraints(pin_groups: dict[str, Group], result: ConstraintResult, templates: dict[str, str]) -> None:
     """Setup and hold groups on D against SLEEP_B, and the pulse width group on SLEEP_B."""
     for kind in KINDS:

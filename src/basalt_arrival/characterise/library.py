@@ -29,13 +29,14 @@ def library_name(corner: Corner) -> str:
     return f"basalt_lpflow__{corner.name}"
 
 
-def build_library(corner: Corner, results: list[CellResult], command: str) -> str:
-    library = Group("library", library_name(corner))
+def library_header(name: str, corner: Corner) -> Group:
+    """Units, thresholds, conditions and rails of one corner's library, before its templates and cells."""
+    library = Group("library", name)
     library.complex("technology", '"cmos"')
     library.attribute("delay_model", "table_lookup")
-    for name, unit in (("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1mA"),
-                       ("pulling_resistance_unit", "1kohm"), ("leakage_power_unit", "1nW")):
-        library.attribute(name, unit, quote=True)
+    for attribute, unit in (("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1mA"),
+                            ("pulling_resistance_unit", "1kohm"), ("leakage_power_unit", "1nW")):
+        library.attribute(attribute, unit, quote=True)
     library.complex("capacitive_load_unit", "1", '"pf"')
 
     # thresholds
@@ -52,13 +53,18 @@ def build_library(corner: Corner, results: list[CellResult], command: str) -> st
     library.attribute("nom_temperature", corner.temp)
     library.attribute("nom_voltage", corner.vdd)
     rails = {"KAPWR": corner.vdd, "VPWR": corner.vdd, "VPB": corner.vdd, **GROUND_PINS}
-    for name in sorted(rails):
-        library.complex("voltage_map", f'"{name}"', f"{rails[name]:g}")
+    for rail in sorted(rails):
+        library.complex("voltage_map", f'"{rail}"', f"{rails[rail]:g}")
     conditions = library.group("operating_conditions", corner.name)
     conditions.attribute("process", 1.0)
     conditions.attribute("temperature", corner.temp)
     conditions.attribute("voltage", corner.vdd)
     library.attribute("default_operating_conditions", corner.name, quote=True)
+    return library
+
+
+def build_library(corner: Corner, results: list[CellResult], command: str) -> str:
+    library = library_header(library_name(corner), corner)
 
     # one template a grid, with the grid's own index
     templates = {}
@@ -123,9 +129,7 @@ def _cell(library: Group, result: CellResult, templates: dict, receivers: dict, 
             group.attribute("related_bias_pin", "VNB", quote=True)
     if spec.latch:
         data, enable, _ = spec.latch
-        latch = cell.group("latch", "IQ\",\"IQ_N")
-        latch.attribute("data_in", data, quote=True)
-        latch.attribute("enable", enable, quote=True)
+        latch_group(cell, data, enable)
 
     pins = {}
     for pin in spec.inputs:
@@ -175,6 +179,12 @@ def _cell(library: Group, result: CellResult, templates: dict, receivers: dict, 
         write_constraints(pins, result.constraints, constraints)
     if result.power is not None:
         write_power(cell, pins, result.power, power)
+
+
+def latch_group(cell: Group, data: str, enable: str) -> None:
+    latch = cell.group("latch", 'IQ","IQ_N')
+    latch.attribute("data_in", data, quote=True)
+    latch.attribute("enable", enable, quote=True)
 
 
 def _receiver_model(result: CellResult, arc) -> dict | None:
