@@ -70,6 +70,7 @@ def test_power_check_lists_misses(tmp_path, capsys):
     assert main(["power-check", "--summary", str(path), "--pending", str(write(tmp_path, "other  x\n"))]) == 1
     assert f"miss: {key}" in capsys.readouterr().out
     assert main(["power-check", "--summary", str(path), "--pending", str(write(tmp_path, f"{key}  11%\n"))]) == 0
+    assert "11.167  FAIL, listed" in capsys.readouterr().out
     path.write_text(json.dumps(summary()))
     assert main(["power-check", "--summary", str(path), "--pending", str(write(tmp_path, f"{key}  11%\n"))]) == 1
     assert "nothing fails under the pending row" in capsys.readouterr().out

@@ -193,9 +193,10 @@ def _power_check(arguments) -> int:
     from .pending import listed_misses, read_pending
 
     rows = power_rows(read_json(arguments.summary, "characterisation summary"), arguments.summary)
-    print(power_report(rows))
+    pending = read_pending(arguments.pending)
+    print(power_report(rows, {row.key for row in pending}))
     failed = [row.key for row in rows if not row.passed]
-    unlisted, stale = listed_misses(failed, read_pending(arguments.pending), "power:")
+    unlisted, stale = listed_misses(failed, pending, "power:")
     for key in failed:
         print(f"{'miss' if key in unlisted else 'listed miss'}: {key}")
     for row in stale:

@@ -803,13 +803,15 @@ def worst_power_row(rows: list[PowerRow], kind: str) -> PowerRow:
     return max(chosen, key=lambda row: row.error)
 
 
-def power_report(rows: list[PowerRow]) -> str:
+def power_report(rows: list[PowerRow], listed: set[str] = frozenset()) -> str:
+    """The rows with their verdicts; a failure whose key is in `listed` stands on the pending list."""
     if not rows:
         raise BasaltError("no power rows")
     lines = [f"{'cell':42} {'check':7} {'figure':44} {'first':>12} {'second':>12} {'error %':>8}  verdict"]
     for row in rows:
+        verdict = "pass" if row.passed else "FAIL, listed" if row.key in listed else "FAIL"
         lines.append(f"{row.cell:42} {row.kind:7} {row.name:44} {row.first:12.5g} {row.second:12.5g} "
-                     f"{100 * row.error:8.3f}  {'pass' if row.passed else 'FAIL'}")
+                     f"{100 * row.error:8.3f}  {verdict}")
     for kind, bound in KINDS.items():
         worst = worst_power_row(rows, kind)
         lines.append(f"worst {kind}: {worst.cell} {worst.name}, {100 * worst.error:.3f}% (bound {100 * bound:g}%)")
