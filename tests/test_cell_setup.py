@@ -12,6 +12,7 @@ from basalt_arrival.characterise.library import build_library
 from basalt_arrival.characterise.run import ArcTables, CellResult, SlewModel, pin_arc, receiver_arcs
 from basalt_arrival.characterise.unseen import UnseenError, load_points, table_key
 from basalt_arrival.config import Corner
+from basalt_arrival.errors import BasaltError
 from basalt_arrival.liberty.reader import read_liberty
 from basalt_arrival.spice.runner import run_all
 
@@ -110,6 +111,12 @@ def test_pin_arc_and_receiver_arcs():
     assert pin_arc(spec, "D").timing_type == "combinational"
     assert [(arc.related, arc.edge) for arc in receiver_arcs(spec)] == [("D", None), ("SLEEP_B", "rise")]
     assert len(receiver_arcs(cell_spec(ISOBUF))) == 2
+
+
+def test_pin_without_an_arc_refused():
+    spec = cell_spec(ISOBUF)
+    with pytest.raises(BasaltError, match="input B has no arc"):
+        pin_arc(spec, "B")
 
 
 def test_held_state_only_for_a_closed_latch():

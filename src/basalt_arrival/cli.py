@@ -145,10 +145,7 @@ def _unseen_gate(arguments) -> int:
         constraint_rows = judge_unseen(arguments.library, arguments.constraint_points, arguments.constraint_results)
         print()
         print(unseen_report(constraint_rows))
-        missed = [row for row in constraint_rows if not row.passed]
-        print(f"unseen points: {len(constraint_rows) - len(missed)} of {len(constraint_rows)} constraint tables "
-              f"within 5% or 2 ps")
-        failed += missed
+        failed += [row for row in constraint_rows if not row.passed]
     return 1 if failed else 0
 
 

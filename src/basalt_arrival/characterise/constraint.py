@@ -14,6 +14,7 @@ from ..liberty.writer import Group, quoted_list
 from ..spice.deck import render, spice_number
 from ..spice.runner import Deck, run_all
 from . import grid, unseen
+from .unseen import UnseenError, worst_of
 from .decks import T0, DeckContext, ramp_of
 
 SETUP, HOLD, PULSE = "setup_falling", "hold_falling", "min_pulse_width"
@@ -645,10 +646,6 @@ def unseen_results(result: ConstraintResult) -> dict:
     return {result.cell: result.unseen}
 
 
-class UnseenError(BasaltError):
-    pass
-
-
 def _pin_timings(cell, pin: str, timing_type: str):
     if pin not in cell.pins:
         raise UnseenError(f"{cell.name} has no pin {pin}")
@@ -735,12 +732,6 @@ class ConstraintWorst(grid.AgainstSimulation):
     point: tuple[float, ...]
     library: float
     simulated: float
-
-
-def worst_of(rows: list[ConstraintWorst], source: str = "unseen points") -> ConstraintWorst:
-    if not rows:
-        raise UnseenError(f"{source}: no unseen points to judge")
-    return max(rows, key=lambda row: row.ratio)
 
 
 def judge_unseen(library_path: Path, points_path: Path, results_path: Path) -> list[ConstraintWorst]:

@@ -205,7 +205,8 @@ def receiver_capacitance_decks(context: DeckContext, arc: Arc, points: list[Poin
                 second_swing=spice_number((SLEW_HIGH - RECEIVER_THRESHOLD) * vdd)))
             expects += [f"{point.tag}_{part}_{edge}" for part in (1, 2) for edge in ("rise", "fall")]
         text = render(
-            "receiver_capacitance.sp", cell=context.cell.name, initial=context.held_state(arc, "xrise"), pin=pin, corner=context.corner.name,
+            "receiver_capacitance.sp", cell=context.cell.name, pin=pin, corner=context.corner.name,
+        initial=context.held_state(arc, "xrise"),
             models=context.models, netlist=context.netlist, options=context.options,
             temp=spice_number(context.corner.temp), ramp=spice_number(ramp_of(chunk[0].slew, context.derate)),
             load=spice_number(chunk[0].load), supplies=_side_supplies(context, side), t0=spice_number(t0),
@@ -225,7 +226,8 @@ def receiver_capacitance_rc_deck(context: DeckContext, arc: Arc, resistance: flo
     step = min(max(tau / 100.0, 0.05e-12), 2e-12)
     stop = 10 * T0 + RC_EDGE + 8.0 * tau + 10.0 * expected_output_slew
     text = render(
-        "receiver_capacitance_rc.sp", cell=context.cell.name, initial=context.held_state(arc, "xrise"), pin=pin, corner=context.corner.name,
+        "receiver_capacitance_rc.sp", cell=context.cell.name, pin=pin, corner=context.corner.name,
+        initial=context.held_state(arc, "xrise"),
         models=context.models, netlist=context.netlist, options=context.options,
         temp=spice_number(context.corner.temp), supplies=_side_supplies(context, side),
         t0=spice_number(10 * T0), edge=spice_number(RC_EDGE), rail=spice_number(vdd),
@@ -253,7 +255,8 @@ def receiver_capacitance_series_deck(context: DeckContext, arc: Arc, slew: float
     resistance = SERIES_SHARE * ramp / plain
     t0 = 10 * T0
     text = render(
-        "receiver_capacitance_series.sp", cell=context.cell.name, initial=context.held_state(arc, "xrise"), pin=pin, corner=context.corner.name,
+        "receiver_capacitance_series.sp", cell=context.cell.name, pin=pin, corner=context.corner.name,
+        initial=context.held_state(arc, "xrise"),
         models=context.models, netlist=context.netlist, options=context.options,
         temp=spice_number(context.corner.temp), supplies=_side_supplies(context, side),
         t0=spice_number(t0), ramp=spice_number(ramp), rail=spice_number(vdd),

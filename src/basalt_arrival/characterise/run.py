@@ -243,7 +243,7 @@ def pin_arc(spec: CellSpec, pin: str) -> Arc:
     for arc in spec.arcs:
         if arc.related == pin:
             return arc
-    return Arc(pin, spec.output, "positive_unate")
+    raise BasaltError(f"{spec.name}: input {pin} has no arc to measure its capacitance under")
 
 
 def receiver_arcs(spec: CellSpec) -> list[Arc]:

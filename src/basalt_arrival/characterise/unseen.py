@@ -129,7 +129,7 @@ def load_points(path: Path) -> dict[str, dict[str, list[tuple[float, float]]]]:
     return points
 
 
-def worst_of(rows: list[TableWorst], source: Path | str = "unseen points") -> TableWorst:
+def worst_of(rows: list[grid.AgainstSimulation], source: Path | str = "unseen points") -> grid.AgainstSimulation:
     if not rows:
         raise UnseenError(f"{source}: no unseen points to judge")
     return max(rows, key=lambda row: row.ratio)

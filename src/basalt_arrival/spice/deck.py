@@ -1,3 +1,4 @@
+import stat
 from functools import lru_cache
 from pathlib import Path
 from string import Template
@@ -13,7 +14,9 @@ def template(name: str) -> Template:
     try:
         status = path.stat()
     except OSError:
-        raise SpiceError(f"deck template missing: {path}") from None
+        status = None
+    if status is None or not stat.S_ISREG(status.st_mode):
+        raise SpiceError(f"deck template missing: {path}")
     return _read(path, (status.st_mtime_ns, status.st_size))
 
 
