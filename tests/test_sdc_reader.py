@@ -1,4 +1,5 @@
 import re
+from itertools import product
 from pathlib import Path
 
 import pytest
@@ -31,6 +32,16 @@ def approx(value):
 
 def every(value):
     return {key: value for key in ALL}
+
+
+def keys(*groups):
+    return set(product(*groups))
+
+
+RISE_FALL = ("rise", "fall")
+MIN_MAX = ("min", "max")
+EARLY_LATE = ("early", "late")
+SETUP_HOLD = ("setup", "hold")
 
 
 @pytest.fixture
@@ -104,6 +115,312 @@ def test_clock_replacement(netlist):
     assert clocks["main"].period == approx(12 * NS)
     assert clocks["main"].transition == approx(every(0.1 * NS))
     assert "a" not in constraints.input_delays
+
+
+# clock network
+
+def test_propagated_clocks_and_pins(netlist):
+    constraints = read("clock_network.sdc", netlist)
+    clocks = constraints.clocks
+    assert [clocks[name].propagated for name in ["clk", "clk2", "virt"]] == [True, False, False]
+    # the port clk2 is propagated, its clock is not
+    assert set(constraints.propagated_pins) == {"clk2", "r1/CLK", "u1/Y"}
+
+
+def test_source_latency_four_values(netlist):
+    # OpenSTA 3.1.0 keeps all four (write_sdc prints four lines); report_checks
+    # reads late max for the late clock path and early min for the early one
+    assert read("clock_network.sdc", netlist).clocks["clk"].source_latency == approx({
+        **{(edge, "min", "early"): 0.11 * NS for edge in RISE_FALL},
+        **{(edge, "min", "late"): 0.22 * NS for edge in RISE_FALL},
+        **{(edge, "max", "early"): 0.35 * NS for edge in RISE_FALL},
+        **{(edge, "max", "late"): 0.47 * NS for edge in RISE_FALL},
+    })
+
+
+def test_network_latency(netlist):
+    clocks = read("clock_network.sdc", netlist).clocks
+    assert clocks["clk2"].network_latency == approx({
+        ("rise", "max"): 0.3 * NS, ("rise", "min"): 0.1 * NS, ("fall", "min"): 0.1 * NS,
+    })
+    assert clocks["clk2"].source_latency == {}
+    assert clocks["clk"].network_latency == {}
+    # negative, as OpenSTA takes it
+    assert clocks["virt"].source_latency == approx(
+        {key: -0.05 * NS for key in keys(RISE_FALL, MIN_MAX, EARLY_LATE)})
+
+
+def test_clock_uncertainty(netlist):
+    constraints = read("clock_network.sdc", netlist)
+    clocks = constraints.clocks
+    assert clocks["clk"].uncertainty == approx({"setup": 0.2 * NS, "hold": 0.04 * NS})
+    assert clocks["clk2"].uncertainty == approx({"setup": 0.15 * NS, "hold": 0.15 * NS})
+    assert clocks["virt"].uncertainty == approx({"setup": 0.15 * NS, "hold": 0.15 * NS})
+    assert constraints.clock_uncertainties == approx({
+        **{("clk", from_edge, "clk2", to_edge, "setup"): 0.3 * NS
+           for from_edge in RISE_FALL for to_edge in RISE_FALL},
+        **{("clk2", "rise", "clk", "fall", check): 0.25 * NS for check in SETUP_HOLD},
+    })
+    assert constraints.warnings == []
+
+
+def read_text(tmp_path, netlist, text):
+    path = tmp_path / "clock_network.sdc"
+    path.write_text(PREAMBLE + "create_clock -name fast -period 4 [get_ports clk2]\n" + text)
+    return read_sdc(path, netlist, CELLS)
+
+
+LATENCY_KEYS = [
+    ("", keys(RISE_FALL, MIN_MAX)),
+    ("-rise", keys(["rise"], MIN_MAX)),
+    ("-fall", keys(["fall"], MIN_MAX)),
+    ("-rise -fall", keys(RISE_FALL, MIN_MAX)),
+    ("-min", keys(RISE_FALL, ["min"])),
+    ("-max", keys(RISE_FALL, ["max"])),
+    ("-fall -max", {("fall", "max")}),
+]
+
+SOURCE_LATENCY_KEYS = [
+    ("", keys(RISE_FALL, MIN_MAX, EARLY_LATE)),
+    ("-min", keys(RISE_FALL, ["min"], EARLY_LATE)),
+    ("-max", keys(RISE_FALL, ["max"], EARLY_LATE)),
+    ("-early", keys(RISE_FALL, MIN_MAX, ["early"])),
+    ("-late -rise", keys(["rise"], MIN_MAX, ["late"])),
+    ("-fall -max -late", {("fall", "max", "late")}),
+]
+
+
+@pytest.mark.parametrize("options, expected", LATENCY_KEYS, ids=[options for options, _ in LATENCY_KEYS])
+def test_network_latency_keys(netlist, tmp_path, options, expected):
+    clock = read_text(tmp_path, netlist, f"set_clock_latency {options} 0.3 clk\n").clocks["clk"]
+    assert clock.network_latency == approx(dict.fromkeys(expected, 0.3 * NS))
+    assert clock.source_latency == {}
+
+
+@pytest.mark.parametrize("options, expected", SOURCE_LATENCY_KEYS,
+                         ids=[options for options, _ in SOURCE_LATENCY_KEYS])
+def test_source_latency_keys(netlist, tmp_path, options, expected):
+    clock = read_text(tmp_path, netlist, f"set_clock_latency -source {options} 0.3 clk\n").clocks["clk"]
+    assert clock.source_latency == approx(dict.fromkeys(expected, 0.3 * NS))
+    assert clock.network_latency == {}
+
+
+def test_network_latency_later_command_wins(netlist, tmp_path):
+    # the later command overwrites only the keys it names
+    first = read_text(tmp_path, netlist, "set_clock_latency -max 0.2 clk\nset_clock_latency 0.1 clk\n")
+    assert first.clocks["clk"].network_latency == approx(every(0.1 * NS))
+    second = read_text(tmp_path, netlist, "set_clock_latency 0.1 clk\nset_clock_latency -max 0.2 clk\n")
+    assert second.clocks["clk"].network_latency == approx({
+        ("rise", "min"): 0.1 * NS, ("fall", "min"): 0.1 * NS, ("rise", "max"): 0.2 * NS, ("fall", "max"): 0.2 * NS,
+    })
+
+
+def test_source_latency_min_and_early_share_one_value(netlist, tmp_path):
+    # -min sets early and late min, -early sets early min and max; early min is
+    # the later one's, as OpenSTA's write_sdc shows in both orders
+    min_first = read_text(tmp_path, netlist,
+                          "set_clock_latency -source -min 0.13 clk\nset_clock_latency -source -early 0.29 clk\n")
+    assert min_first.clocks["clk"].source_latency == approx({
+        **{(edge, "min", "early"): 0.29 * NS for edge in RISE_FALL},
+        **{(edge, "max", "early"): 0.29 * NS for edge in RISE_FALL},
+        **{(edge, "min", "late"): 0.13 * NS for edge in RISE_FALL},
+    })
+    early_first = read_text(tmp_path, netlist,
+                            "set_clock_latency -source -early 0.29 clk\nset_clock_latency -source -min 0.13 clk\n")
+    assert early_first.clocks["clk"].source_latency == approx({
+        **{(edge, "min", "early"): 0.13 * NS for edge in RISE_FALL},
+        **{(edge, "max", "early"): 0.29 * NS for edge in RISE_FALL},
+        **{(edge, "min", "late"): 0.13 * NS for edge in RISE_FALL},
+    })
+
+
+def test_negative_latency_and_uncertainty(netlist, tmp_path):
+    # OpenSTA 3.1.0 takes them and times with them as given
+    constraints = read_text(tmp_path, netlist, "\n".join([
+        "set_clock_latency -max -0.25 clk",
+        "set_clock_latency -source -late -0.05 clk",
+        "set_clock_uncertainty -0.07 clk",
+        "set_clock_uncertainty -from clk -to fast -0.3",
+    ]) + "\n")
+    clock = constraints.clocks["clk"]
+    assert clock.network_latency == approx({("rise", "max"): -0.25 * NS, ("fall", "max"): -0.25 * NS})
+    assert clock.source_latency == approx({key: -0.05 * NS for key in keys(RISE_FALL, MIN_MAX, ["late"])})
+    assert clock.uncertainty == approx({"setup": -0.07 * NS, "hold": -0.07 * NS})
+    assert constraints.clock_uncertainties == approx(
+        dict.fromkeys(keys(["clk"], RISE_FALL, ["fast"], RISE_FALL, SETUP_HOLD), -0.3 * NS))
+
+
+def test_latency_in_set_units(netlist, tmp_path):
+    clock = read_text(tmp_path, netlist, "set_units -time ps\nset_clock_latency -source 250 clk\n").clocks["clk"]
+    assert clock.source_latency == approx(dict.fromkeys(keys(RISE_FALL, MIN_MAX, EARLY_LATE), 0.25 * NS))
+
+
+def test_latency_clock_option_ignored_on_clocks(netlist, tmp_path):
+    # as OpenSTA's warning 408
+    path = tmp_path / "clock_network.sdc"
+    constraints = read_text(tmp_path, netlist, "set_clock_latency -clock virt 0.1 clk\n")
+    assert constraints.clocks["clk"].network_latency == approx(every(0.1 * NS))
+    assert constraints.clocks["virt"].network_latency == {}
+    assert constraints.warnings == [f"{path}, line 4: set_clock_latency: -clock ignored for clock objects"]
+
+
+def test_propagated_clock_and_network_latency_undo_each_other(netlist, tmp_path):
+    # OpenSTA: set_propagated_clock drops the clock's network latency, and
+    # network latency on the clock makes it ideal again
+    latency_last = read_text(tmp_path, netlist, "set_propagated_clock clk\nset_clock_latency -min 0.1 clk\n")
+    clock = latency_last.clocks["clk"]
+    assert (clock.propagated, clock.network_latency) == (False, approx({("rise", "min"): 0.1 * NS,
+                                                                        ("fall", "min"): 0.1 * NS}))
+    propagated_last = read_text(tmp_path, netlist, "set_clock_latency -min 0.1 clk\nset_propagated_clock clk\n")
+    clock = propagated_last.clocks["clk"]
+    assert (clock.propagated, clock.network_latency) == (True, {})
+
+
+def test_propagated_clock_kept_by_source_latency_and_uncertainty(netlist, tmp_path):
+    clock = read_text(tmp_path, netlist, "\n".join([
+        "set_clock_latency -source 0.1 clk",
+        "set_propagated_clock clk",
+        "set_clock_latency -source -max 0.3 clk",
+        "set_clock_uncertainty 0.2 clk",
+        "set_clock_uncertainty -from clk -to clk 0.2",
+        "set_propagated_clock [get_pins r1/CLK]",
+    ]) + "\n").clocks["clk"]
+    assert clock.propagated
+    assert clock.source_latency == approx({
+        **{key: 0.1 * NS for key in keys(RISE_FALL, ["min"], EARLY_LATE)},
+        **{key: 0.3 * NS for key in keys(RISE_FALL, ["max"], EARLY_LATE)},
+    })
+
+
+def test_virtual_clock_not_propagated(netlist, tmp_path):
+    # as OpenSTA's warning 450; the glob matches clocks before ports
+    path = tmp_path / "clock_network.sdc"
+    constraints = read_text(tmp_path, netlist, "set_propagated_clock *\n")
+    assert [clock.propagated for clock in constraints.clocks.values()] == [True, False, True]
+    assert constraints.propagated_pins == {}
+    assert constraints.warnings == [
+        f"{path}, line 4: set_propagated_clock: virtual clock virt can not be propagated, skipped",
+    ]
+
+
+UNCERTAINTY_KEYS = [
+    ("", {"setup", "hold"}),
+    ("-setup", {"setup"}),
+    ("-hold", {"hold"}),
+    ("-setup -hold", {"setup", "hold"}),
+]
+
+
+@pytest.mark.parametrize("options, expected", UNCERTAINTY_KEYS, ids=[options for options, _ in UNCERTAINTY_KEYS])
+def test_uncertainty_keys(netlist, tmp_path, options, expected):
+    clock = read_text(tmp_path, netlist, f"set_clock_uncertainty {options} 0.2 clk\n").clocks["clk"]
+    assert clock.uncertainty == approx(dict.fromkeys(expected, 0.2 * NS))
+
+
+def test_uncertainty_later_command_wins(netlist, tmp_path):
+    first = read_text(tmp_path, netlist, "set_clock_uncertainty -setup 0.2 clk\nset_clock_uncertainty 0.1 clk\n")
+    assert first.clocks["clk"].uncertainty == approx({"setup": 0.1 * NS, "hold": 0.1 * NS})
+    second = read_text(tmp_path, netlist, "set_clock_uncertainty 0.1 clk\nset_clock_uncertainty -setup 0.2 clk\n")
+    assert second.clocks["clk"].uncertainty == approx({"setup": 0.2 * NS, "hold": 0.1 * NS})
+
+
+INTER_CLOCK_KEYS = [
+    ("-from clk -to fast", keys(["clk"], RISE_FALL, ["fast"], RISE_FALL, SETUP_HOLD)),
+    ("-from clk -to fast -rise", keys(["clk"], RISE_FALL, ["fast"], ["rise"], SETUP_HOLD)),
+    ("-from clk -to fast -fall -setup", keys(["clk"], RISE_FALL, ["fast"], ["fall"], ["setup"])),
+    ("-rise_from clk -fall_to fast -hold", {("clk", "rise", "fast", "fall", "hold")}),
+    ("-fall_from clk -rise_to fast", keys(["clk"], ["fall"], ["fast"], ["rise"], SETUP_HOLD)),
+    ("-from {clk fast} -to *", keys(["clk", "fast"], RISE_FALL, ["clk", "virt", "fast"], RISE_FALL, SETUP_HOLD)),
+    ("-from [get_clocks clk] -to [all_clocks] -setup -hold",
+     keys(["clk"], RISE_FALL, ["clk", "virt", "fast"], RISE_FALL, SETUP_HOLD)),
+]
+
+
+@pytest.mark.parametrize("options, expected", INTER_CLOCK_KEYS, ids=[options for options, _ in INTER_CLOCK_KEYS])
+def test_inter_clock_uncertainty_keys(netlist, tmp_path, options, expected):
+    constraints = read_text(tmp_path, netlist, f"set_clock_uncertainty {options} 0.2\n")
+    assert constraints.clock_uncertainties == approx(dict.fromkeys(expected, 0.2 * NS))
+    assert all(clock.uncertainty == {} for clock in constraints.clocks.values())
+    assert constraints.warnings == []
+
+
+def test_inter_clock_uncertainty_later_command_wins(netlist, tmp_path):
+    both = keys(["clk"], RISE_FALL, ["fast"], RISE_FALL, SETUP_HOLD)
+    rise_setup = keys(["clk"], ["rise"], ["fast"], RISE_FALL, ["setup"])
+    first = read_text(tmp_path, netlist, "set_clock_uncertainty -rise_from clk -to fast -setup 0.3\n"
+                                         "set_clock_uncertainty -from clk -to fast 0.1\n")
+    assert first.clock_uncertainties == approx(dict.fromkeys(both, 0.1 * NS))
+    second = read_text(tmp_path, netlist, "set_clock_uncertainty -from clk -to fast 0.1\n"
+                                          "set_clock_uncertainty -rise_from clk -to fast -setup 0.3\n")
+    assert second.clock_uncertainties == approx({key: 0.3 * NS if key in rise_setup else 0.1 * NS for key in both})
+
+
+DROPPED_OPTIONS = [
+    ("-from clk -rise_from fast -to fast", ("clk", RISE_FALL, RISE_FALL), ["-rise_from"]),
+    ("-rise_from clk -fall_from fast -to fast", ("clk", ["rise"], RISE_FALL), ["-fall_from"]),
+    ("-from clk -to fast -rise_to clk", ("clk", RISE_FALL, RISE_FALL), ["-rise_to"]),
+    ("-from clk -rise_to fast -fall_to clk", ("clk", RISE_FALL, ["rise"]), ["-fall_to"]),
+    ("-from clk -rise_to fast -fall", ("clk", RISE_FALL, ["rise"]), ["-fall"]),
+    ("-from clk -to fast -rise -fall", ("clk", RISE_FALL, ["rise"]), ["-fall"]),
+]
+
+
+@pytest.mark.parametrize("options, expected, dropped", DROPPED_OPTIONS,
+                         ids=[options for options, _, _ in DROPPED_OPTIONS])
+def test_inter_clock_options_dropped_as_opensta_drops_them(netlist, tmp_path, options, expected, dropped):
+    # OpenSTA 3.1.0 drops these without a message, as its write_sdc shows
+    source, from_edges, to_edges = expected
+    path = tmp_path / "clock_network.sdc"
+    constraints = read_text(tmp_path, netlist, f"set_clock_uncertainty {options} 0.2\n")
+    assert set(constraints.clock_uncertainties) == keys([source], from_edges, ["fast"], to_edges, SETUP_HOLD)
+    assert [warning.split(": ")[2].split()[0] for warning in constraints.warnings] == dropped
+    assert all(warning.startswith(f"{path}, line 4: set_clock_uncertainty: ") for warning in constraints.warnings)
+
+
+def test_redefined_clock_keeps_its_network(netlist, tmp_path):
+    # OpenSTA 3.1.0 keeps all of these over create_clock of the same name
+    constraints = read_text(tmp_path, netlist, "\n".join([
+        "set_propagated_clock clk",
+        "set_clock_latency -source -early 0.1 clk",
+        "set_clock_latency -source -late 0.3 clk",
+        "set_clock_uncertainty -setup 0.2 clk",
+        "set_clock_uncertainty -from clk -to fast 0.4",
+        "set_clock_transition 0.05 clk",
+        "create_clock -name clk -period 8 [get_ports clk]",
+    ]) + "\n")
+    clock = constraints.clocks["clk"]
+    assert clock.period == approx(8 * NS)
+    assert clock.propagated
+    assert clock.source_latency == approx({
+        **{key: 0.1 * NS for key in keys(RISE_FALL, MIN_MAX, ["early"])},
+        **{key: 0.3 * NS for key in keys(RISE_FALL, MIN_MAX, ["late"])},
+    })
+    assert clock.uncertainty == approx({"setup": 0.2 * NS})
+    assert clock.transition == approx(every(0.05 * NS))
+    assert len(constraints.clock_uncertainties) == 8
+
+    ideal = read_text(tmp_path, netlist, "set_clock_latency -max 0.2 clk\ncreate_clock -name clk -period 8 clk\n")
+    assert ideal.clocks["clk"].network_latency == approx({("rise", "max"): 0.2 * NS, ("fall", "max"): 0.2 * NS})
+    assert not ideal.clocks["clk"].propagated
+
+
+def test_removed_clock_takes_its_uncertainties(netlist, tmp_path):
+    # A clock left without sources goes with the uncertainties to and from it;
+    # one made again under its name starts clean, as in OpenSTA.
+    constraints = read_text(tmp_path, netlist, "\n".join([
+        "set_propagated_clock fast",
+        "set_clock_uncertainty 0.3 fast",
+        "set_clock_uncertainty -from clk -to fast 0.3",
+        "set_clock_uncertainty -from fast -to clk 0.35",
+        "set_clock_uncertainty -from fast -to fast 0.36",
+        "set_clock_uncertainty -from virt -to clk 0.2",
+        "create_clock -name other -period 10 [get_ports clk2]",
+        "create_clock -name fast -period 4 [get_ports clk2]",
+    ]) + "\n")
+    assert set(constraints.clock_uncertainties) == keys(["virt"], RISE_FALL, ["clk"], RISE_FALL, SETUP_HOLD)
+    fast = constraints.clocks["fast"]
+    assert (fast.propagated, fast.uncertainty) == (False, {})
+    assert "other" not in constraints.clocks
 
 
 # port delays
@@ -271,6 +588,17 @@ def test_unknown_command(netlist):
     fails(BAD / "unknown_command.sdc", netlist, 7, "set_false_path: command not supported")
 
 
+@pytest.mark.parametrize("command", [
+    "set_false_path -from a", "set_multicycle_path 2 -to r1/D", "set_max_delay 1 -from a",
+    "set_min_delay 0.1 -from a", "group_path -name inputs -from a", "set_disable_timing u1",
+    "create_generated_clock -name half -source clk -divide_by 2 r1/Q",
+])
+def test_path_exceptions_and_generated_clocks_stop_the_run(netlist, tmp_path, command):
+    path = tmp_path / "exceptions.sdc"
+    path.write_text("create_clock -name clk -period 1 clk\n" + command + "\n")
+    fails(path, netlist, 2, f"{command.split()[0]}: command not supported")
+
+
 def test_unknown_command_inside_catch(netlist):
     fails(BAD / "caught_command.sdc", netlist, 2, "set_max_fanout: command not supported")
 
@@ -325,6 +653,65 @@ BAD_COMMANDS = [
     ("set_clock_transition -min -max 0.1 clk", "set_clock_transition: both -min and -max given"),
     ("set_clock_transition -0.001 clk", "set_clock_transition: transition -0.001 is negative"),
     ("set_clock_transition 0.1 nothere", "set_clock_transition: no clock matches nothere"),
+    # clock network
+    ("set_propagated_clock", "set_propagated_clock: 1 argument expected besides options, got none"),
+    ("set_propagated_clock clk virt", "set_propagated_clock: 1 argument expected besides options, got clk virt"),
+    ("set_propagated_clock nothere", "set_propagated_clock: no clock or port or pin matches nothere"),
+    ("set_propagated_clock [get_clocks nothere]", "get_clocks: no clock matches nothere"),
+    ("set_propagated_clock [get_nets n1]",
+     "set_propagated_clock: net n1 given where a clock or port or pin is expected"),
+    ("set_propagated_clock [get_cells r1]",
+     "set_propagated_clock: cell r1 given where a clock or port or pin is expected"),
+    ("set_propagated_clock -all clk", "set_propagated_clock: unknown option -all"),
+    ("set_clock_latency -early 0.1 clk", "set_clock_latency: -early and -late are only allowed with -source"),
+    ("set_clock_latency -late -max 0.1 clk", "set_clock_latency: -early and -late are only allowed with -source"),
+    ("set_clock_latency -source -early -late 0.1 clk", "set_clock_latency: both -early and -late given"),
+    ("set_clock_latency -min -max 0.1 clk", "set_clock_latency: both -min and -max given"),
+    ("set_clock_latency -source -min -max 0.1 clk", "set_clock_latency: both -min and -max given"),
+    ("set_clock_latency 0.1", "set_clock_latency: 2 arguments expected besides options, got 0.1"),
+    ("set_clock_latency 0.1 clk virt", "set_clock_latency: 2 arguments expected besides options, got 0.1 clk virt"),
+    ("set_clock_latency 1ns clk", "set_clock_latency: delay '1ns' is not a number"),
+    ("set_clock_latency -source 0.1.2 clk", "set_clock_latency: delay '0.1.2' is not a number"),
+    ("set_clock_latency 0.1 nothere", "set_clock_latency: no clock or port or pin matches nothere"),
+    ("set_clock_latency 0.1 [get_ports clk]",
+     "set_clock_latency: latency on port clk is not supported, only on clocks"),
+    ("set_clock_latency -source 0.1 [get_ports clk]",
+     "set_clock_latency: latency on port clk is not supported, only on clocks"),
+    ("set_clock_latency -clock clk 0.1 r1/CLK",
+     "set_clock_latency: latency on pin r1/CLK is not supported, only on clocks"),
+    ("set_clock_latency 0.1 {clk r1/CLK}",
+     "set_clock_latency: latency on pin r1/CLK is not supported, only on clocks"),
+    ("set_clock_latency 0.1 [get_nets n1]",
+     "set_clock_latency: net n1 given where a clock or port or pin is expected"),
+    ("set_clock_latency -clock nothere 0.1 clk", "set_clock_latency: no clock matches nothere"),
+    ("set_clock_latency 0.1 clk -clock", "set_clock_latency: -clock needs a value"),
+    ("set_clock_latency -network 0.1 clk", "set_clock_latency: unknown option -network"),
+    ("set_clock_uncertainty", "set_clock_uncertainty: uncertainty value is missing"),
+    ("set_clock_uncertainty -setup clk", "set_clock_uncertainty: uncertainty 'clk' is not a number"),
+    ("set_clock_uncertainty 0.1", "set_clock_uncertainty: give the uncertainty and the clocks, got 0.1"),
+    ("set_clock_uncertainty 0.1 clk virt",
+     "set_clock_uncertainty: 0 to 2 arguments expected besides options, got 0.1 clk virt"),
+    ("set_clock_uncertainty 0.1x clk", "set_clock_uncertainty: uncertainty '0.1x' is not a number"),
+    ("set_clock_uncertainty -rise 0.1 clk", "set_clock_uncertainty: -rise is only allowed with -from and -to"),
+    ("set_clock_uncertainty -fall -setup 0.1 clk",
+     "set_clock_uncertainty: -fall is only allowed with -from and -to"),
+    ("set_clock_uncertainty 0.1 nothere", "set_clock_uncertainty: no clock or port or pin matches nothere"),
+    ("set_clock_uncertainty 0.1 [get_ports clk]",
+     "set_clock_uncertainty: uncertainty on port clk is not supported, only on clocks"),
+    ("set_clock_uncertainty -hold 0.1 r1/CLK",
+     "set_clock_uncertainty: uncertainty on pin r1/CLK is not supported, only on clocks"),
+    ("set_clock_uncertainty -from clk 0.1", "set_clock_uncertainty: -from and -to go together"),
+    ("set_clock_uncertainty -rise_to clk 0.1", "set_clock_uncertainty: -from and -to go together"),
+    ("set_clock_uncertainty -from clk -to virt 0.1 clk",
+     "set_clock_uncertainty: -from and -to take the uncertainty alone, got 0.1 clk"),
+    ("set_clock_uncertainty -from clk -to virt", "set_clock_uncertainty: uncertainty value is missing"),
+    ("set_clock_uncertainty -from clk -to virt 1e", "set_clock_uncertainty: uncertainty '1e' is not a number"),
+    ("set_clock_uncertainty -from nothere -to clk 0.1", "set_clock_uncertainty: no clock matches nothere"),
+    ("set_clock_uncertainty -from clk -fall_to [get_ports clk] 0.1",
+     "set_clock_uncertainty: port clk given where a clock is expected"),
+    ("set_clock_uncertainty -from clk -to virt -to", "set_clock_uncertainty: -to needs a value"),
+    # OpenSTA 3.1.0 takes -r as -rise_from
+    ("set_clock_uncertainty -r clk -to virt 0.1", "set_clock_uncertainty: -r could be -rise, -rise_from, -rise_to"),
     # port delays
     ("set_input_delay 1 -clock clk -reference_pin u1/A a", "set_input_delay: -reference_pin is not supported"),
     ("set_input_delay 1 -clock clk [get_nets n1]", "set_input_delay: net n1 given where a port or pin is expected"),
@@ -410,6 +797,10 @@ GOOD_COMMANDS = [
     "create_clock -name c -period 10 -waveform {5 5} clk2",
     "create_clock -name c -period 0.000001 clk2",
     "set_clock_transition 0 clk",
+    "set_clock_latency 0 clk",
+    "set_clock_latency -source -0.001 clk",
+    "set_clock_uncertainty 0 clk",
+    "set_clock_uncertainty -setup -0.001 {clk virt}",
     "set_input_transition 0 a",
     "set_load 0 y",
     "set_timing_derate -late 0",

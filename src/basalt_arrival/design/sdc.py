@@ -14,6 +14,8 @@ from basalt_arrival.errors import DesignError
 
 RISE_FALL = ("rise", "fall")
 MIN_MAX = ("min", "max")
+EARLY_LATE = ("early", "late")
+SETUP_HOLD = ("setup", "hold")
 DERATE_KINDS = ("cell_delay", "net_delay", "cell_check")
 DERATE_PATHS = ("data", "clock")
 
@@ -45,6 +47,12 @@ HANDLE = re.compile(r"(port|pin|cell|net|clock):(.+)", re.DOTALL)
 
 # bare names are tried as these kinds, in this order, among those a command takes
 LOOKUP_ORDER = ("port", "pin", "net", "cell", "clock")
+# OpenSTA's clock commands try a bare name as a clock first, so that clk is
+# the clock and not its port
+CLOCK_FIRST = ("clock", "port", "pin")
+
+UNCERTAINTY_FROM = {"-from": RISE_FALL, "-rise_from": ("rise",), "-fall_from": ("fall",)}
+UNCERTAINTY_TO = {"-to": RISE_FALL, "-rise_to": ("rise",), "-fall_to": ("fall",)}
 
 
 @dataclass
@@ -54,6 +62,13 @@ class Clock:
     waveform: tuple[float, float]
     sources: list[str]
     transition: dict[tuple[str, str], float] = field(default_factory=dict)
+    propagated: bool = False
+    # set_clock_latency -source: (edge, "min"/"max", "early"/"late") -> seconds
+    source_latency: dict[tuple[str, str, str], float] = field(default_factory=dict)
+    # set_clock_latency without -source: (edge, "min"/"max") -> seconds
+    network_latency: dict[tuple[str, str], float] = field(default_factory=dict)
+    # set_clock_uncertainty on the clock: "setup"/"hold" -> seconds
+    uncertainty: dict[str, float] = field(default_factory=dict)
 
     @property
     def virtual(self) -> bool:
@@ -93,6 +108,11 @@ class Constraints:
     net_loads: dict[str, dict[str, float]] = field(default_factory=dict)
     derates: dict[tuple[str, str, str, str], float] = field(default_factory=dict)
     case_analysis: dict[str, str] = field(default_factory=dict)
+    # set_propagated_clock on ports and pins (names as in the netlist), where each was set
+    propagated_pins: dict[str, Location] = field(default_factory=dict)
+    # set_clock_uncertainty -from/-to (or -rise_from/-fall_from/-rise_to/-fall_to):
+    # (from clock, from edge, to clock, to edge, "setup"/"hold") -> seconds
+    clock_uncertainties: dict[tuple[str, str, str, str, str], float] = field(default_factory=dict)
     warnings: list[str] = field(default_factory=list)
     time_unit: float = 1e-9
     capacitance_unit: float = 1e-12
@@ -176,6 +196,9 @@ class _Reader:
         self.commands: dict[str, Callable[[str, list[str]], object]] = {
             "create_clock": self.create_clock,
             "set_clock_transition": self.set_clock_transition,
+            "set_propagated_clock": self.set_propagated_clock,
+            "set_clock_latency": self.set_clock_latency,
+            "set_clock_uncertainty": self.set_clock_uncertainty,
             "set_input_delay": self.set_input_delay,
             "set_output_delay": self.set_output_delay,
             "set_input_transition": self.set_input_transition,
@@ -303,7 +326,8 @@ class _Reader:
         if not low <= len(parsed.positional) <= high:
             given = " ".join(parsed.positional) or "none"
             wanted = str(low) if low == high else f"{low} to {high}"
-            raise _Problem(f"{command}: {wanted} arguments expected besides options, got {given}")
+            noun = "argument" if wanted == "1" else "arguments"
+            raise _Problem(f"{command}: {wanted} {noun} expected besides options, got {given}")
         return parsed
 
     def number(self, command: str, what: str, text: str) -> float:
@@ -394,7 +418,8 @@ class _Reader:
             found = [self.netlist.net_name(name) for name in found]
         return list(dict.fromkeys(found))
 
-    def objects(self, command: str, text: str, kinds: tuple[str, ...]) -> list[tuple[str, str]]:
+    def objects(self, command: str, text: str, kinds: tuple[str, ...],
+                order: tuple[str, ...] = LOOKUP_ORDER) -> list[tuple[str, str]]:
         """Objects named by handles or bare names, as (kind, name), each once."""
         wanted = " or ".join(kinds)
         found: list[tuple[str, str]] = []
@@ -408,7 +433,7 @@ class _Reader:
                     raise _Problem(f"{command}: {kind} {name} given where a {wanted} is expected")
                 found.append((kind, self.netlist.net_name(name) if kind == "net" else name))
                 continue
-            for kind in LOOKUP_ORDER:
+            for kind in order:
                 if kind in kinds:
                     names = self.match(kind, word)
                     if names:
@@ -557,13 +582,23 @@ class _Reader:
                 if not other.sources:
                     self.remove_clock(other.name)
 
-        # a redefined clock keeps its transition, as in OpenSTA
+        # A redefined clock keeps its transition, propagation, latencies and
+        # uncertainties, as in OpenSTA.
         previous = clocks.get(name)
-        transition = previous.transition if previous is not None else {}
-        clocks[name] = Clock(name, period, waveform, list(dict.fromkeys(sources)), transition)
+        clock = Clock(name, period, waveform, list(dict.fromkeys(sources)))
+        if previous is not None:
+            clock.transition = previous.transition
+            clock.propagated = previous.propagated
+            clock.source_latency = previous.source_latency
+            clock.network_latency = previous.network_latency
+            clock.uncertainty = previous.uncertainty
+        clocks[name] = clock
 
     def remove_clock(self, name: str):
         del self.constraints.clocks[name]
+        uncertainties = self.constraints.clock_uncertainties
+        for key in [key for key in uncertainties if name in (key[0], key[2])]:
+            del uncertainties[key]
         for table in (self.constraints.input_delays, self.constraints.output_delays):
             for pin, entries in list(table.items()):
                 entries[:] = [entry for entry in entries if entry.clock != name]
@@ -582,6 +617,122 @@ class _Reader:
             for edge in rise_fall:
                 for limit in min_max:
                     clock.transition[edge, limit] = value
+
+    def warn(self, message: str):
+        self.constraints.warnings.append(f"{self.command_location}: {message}")
+
+    def clocks_only(self, command: str, what: str, objects: list[tuple[str, str]]) -> list[Clock]:
+        for kind, name in objects:
+            if kind != "clock":
+                raise _Problem(f"{command}: {what} on {kind} {name} is not supported, only on clocks")
+        return [self.constraints.clocks[name] for _, name in objects]
+
+    def set_propagated_clock(self, command, args):
+        options = self.options(command, args, count=(1, 1))
+        for kind, name in self.objects(command, options.positional[0], CLOCK_FIRST, CLOCK_FIRST):
+            if kind != "clock":
+                self.constraints.propagated_pins[name] = self.command_location
+                continue
+            clock = self.constraints.clocks[name]
+            # as OpenSTA's warning 450
+            if clock.virtual:
+                self.warn(f"{command}: virtual clock {name} can not be propagated, skipped")
+                continue
+            # OpenSTA drops the clock's network latency here
+            clock.propagated = True
+            clock.network_latency.clear()
+
+    def set_clock_latency(self, command, args):
+        options = self.options(command, args, flags=("-rise", "-fall", "-min", "-max", "-source", "-early", "-late"),
+                               keys=("-clock",), count=(2, 2))
+        delay = self.time(command, "delay", options.positional[0], negative_ok=True)
+        objects = self.objects(command, options.positional[1], CLOCK_FIRST, CLOCK_FIRST)
+        rise_fall = self.rise_fall(options)
+        min_max = self.min_max(command, options)
+        if "-clock" in options.keys:
+            self.clock(command, options.keys["-clock"])
+        clocks = self.clocks_only(command, "latency", objects)
+        # as OpenSTA's warning 408
+        if "-clock" in options.keys:
+            self.warn(f"{command}: -clock ignored for clock objects")
+
+        early, late = "-early" in options.flags, "-late" in options.flags
+        if "-source" not in options.flags:
+            # OpenSTA's error 410
+            if early or late:
+                raise _Problem(f"{command}: -early and -late are only allowed with -source")
+            for clock in clocks:
+                # OpenSTA's network latency on a clock undoes set_propagated_clock
+                clock.propagated = False
+                for edge in rise_fall:
+                    for limit in min_max:
+                        clock.network_latency[edge, limit] = delay
+            return
+
+        if early and late:
+            raise _Problem(f"{command}: both -early and -late given")
+        early_late = EARLY_LATE if early == late else ("early",) if early else ("late",)
+        for clock in clocks:
+            for edge in rise_fall:
+                for limit in min_max:
+                    for timing in early_late:
+                        clock.source_latency[edge, limit, timing] = delay
+
+    def set_clock_uncertainty(self, command, args):
+        options = self.options(command, args, flags=("-rise", "-fall", "-setup", "-hold"),
+                               keys=(*UNCERTAINTY_FROM, *UNCERTAINTY_TO), count=(0, 2))
+        positional = options.positional
+        if not positional:
+            raise _Problem(f"{command}: uncertainty value is missing")
+        value = self.time(command, "uncertainty", positional[0], negative_ok=True)
+        setup, hold = "-setup" in options.flags, "-hold" in options.flags
+        setup_hold = SETUP_HOLD if setup == hold else ("setup",) if setup else ("hold",)
+
+        from_keys = [key for key in UNCERTAINTY_FROM if key in options.keys]
+        to_keys = [key for key in UNCERTAINTY_TO if key in options.keys]
+        if bool(from_keys) != bool(to_keys):
+            raise _Problem(f"{command}: -from and -to go together")
+
+        if not from_keys:
+            if len(positional) != 2:
+                raise _Problem(f"{command}: give the uncertainty and the clocks, got {' '.join(positional)}")
+            # OpenSTA's error 422
+            for flag in ("-rise", "-fall"):
+                if flag in options.flags:
+                    raise _Problem(f"{command}: {flag} is only allowed with -from and -to")
+            objects = self.objects(command, positional[1], CLOCK_FIRST, CLOCK_FIRST)
+            for clock in self.clocks_only(command, "uncertainty", objects):
+                for check in setup_hold:
+                    clock.uncertainty[check] = value
+            return
+
+        if len(positional) != 1:
+            raise _Problem(f"{command}: -from and -to take the uncertainty alone, got {' '.join(positional)}")
+
+        # OpenSTA takes the first given of -from, -rise_from and -fall_from, the
+        # first of -to, -rise_to and -fall_to, and with -to -rise over -fall. It
+        # drops the rest without a word, so each dropped option gets a warning.
+        from_key, to_key = from_keys[0], to_keys[0]
+        ignored = from_keys[1:] + to_keys[1:]
+        to_edges = UNCERTAINTY_TO[to_key]
+        edge_flags = [flag for flag in ("-rise", "-fall") if flag in options.flags]
+        if edge_flags and to_key == "-to":
+            to_edges = (edge_flags[0][1:],)
+            ignored += edge_flags[1:]
+        else:
+            ignored += edge_flags
+        for key in ignored:
+            self.warn(f"{command}: {key} ignored beside {from_key} and {to_key}, as in OpenSTA")
+
+        sources = self.objects(command, options.keys[from_key], ("clock",))
+        targets = self.objects(command, options.keys[to_key], ("clock",))
+        uncertainties = self.constraints.clock_uncertainties
+        for _, source in sources:
+            for _, target in targets:
+                for from_edge in UNCERTAINTY_FROM[from_key]:
+                    for to_edge in to_edges:
+                        for check in setup_hold:
+                            uncertainties[source, from_edge, target, to_edge, check] = value
 
     # port delays
 
