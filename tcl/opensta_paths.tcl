@@ -60,8 +60,8 @@ proc basalt_pins {analysis} {
     lappend pins [sta::get_port_pin $port]
   }
   foreach pin $pins {
-    # Liberty internal pins (a flop's IQ) are not netlist pins
-    if {[get_property $pin direction] eq "internal"} {
+    # Liberty internal pins (a flop's IQ) and ports of hierarchical instances are not timed pins
+    if {[get_property $pin direction] eq "internal" || [get_property $pin is_hierarchical]} {
       continue
     }
     set fields [list pin [get_full_name $pin] [get_property $pin is_register_clock]]

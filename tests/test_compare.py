@@ -86,6 +86,21 @@ def test_data_arrival_time_is_compared(theirs):
     assert [mismatch.kind for mismatch in compare_timing(ours, theirs)] == ["data arrival"]
 
 
+@pytest.mark.parametrize("difference_ps, fails", [(0.5001, True), (-0.5001, True), (0.4999, False)])
+def test_slack_is_compared(theirs, difference_ps, fails):
+    ours = copy.deepcopy(theirs)
+    ours["checks"][1]["slack"] += difference_ps * PS
+    kinds = [mismatch.kind for mismatch in compare_timing(ours, theirs)]
+    assert kinds == (["slack"] if fails else [])
+
+
+def test_missing_slack_fails(theirs):
+    ours = copy.deepcopy(theirs)
+    del ours["checks"][0]["slack"]
+    with pytest.raises(ComparisonError, match="slack"):
+        compare_timing(ours, theirs)
+
+
 def test_missing_point(theirs):
     ours = copy.deepcopy(theirs)
     del ours["checks"][0]["source_path"][3]

@@ -1,5 +1,6 @@
 """Small designs on tests/cases/timing/cells.lib, built without the readers."""
 
+import re
 from pathlib import Path
 
 from basalt_arrival.design.netlist import Instance, Net, Netlist, Port
@@ -64,3 +65,39 @@ def timed(design: Netlist, constraints: Constraints):
     graph_module.trace_clocks(graph, {name: entry.sources for name, entry in constraints.clocks.items()})
     graph_module.apply_latch_rules(graph)
     return graph, compute_delays(graph, constraints)
+
+
+def report_blocks(report: str) -> dict[str, list[str]]:
+    """Each path's report lines up to its slack, by endpoint pin; notes after the last path are left out.
+
+    Paths of equal slack may come in another order in OpenSTA, which keeps slacks in single precision.
+    """
+    blocks = {}
+    for block in report.split("Startpoint: ")[1:]:
+        lines = block[:block.index("slack (")].splitlines()
+        arrival = next(number for number, line in enumerate(lines) if line.strip().endswith("data arrival time"))
+        endpoint = lines[arrival - 1].split()[-2]
+        blocks[endpoint] = lines
+    return blocks
+
+
+NUMBER = re.compile(r"-?\d+\.\d+")
+
+
+def report_differences(ours: str, theirs: str, last_digit: float = 1e-4) -> list[str]:
+    """Lines that differ in text, or in a number by more than one in the last printed digit."""
+    mine, other = report_blocks(ours), report_blocks(theirs)
+    differences = [f"path to {endpoint} on one side only" for endpoint in mine.keys() ^ other.keys()]
+    for endpoint in mine.keys() & other.keys():
+        if len(mine[endpoint]) != len(other[endpoint]):
+            differences.append(f"{endpoint}: {len(mine[endpoint])} lines against {len(other[endpoint])}")
+            continue
+        for our_line, their_line in zip(mine[endpoint], other[endpoint]):
+            our_numbers = [float(text) for text in NUMBER.findall(our_line)]
+            their_numbers = [float(text) for text in NUMBER.findall(their_line)]
+            same_text = NUMBER.sub("#", our_line) == NUMBER.sub("#", their_line)
+            close = len(our_numbers) == len(their_numbers) and all(
+                abs(a - b) <= last_digit * 1.01 for a, b in zip(our_numbers, their_numbers))
+            if not (same_text and close):
+                differences.append(f"{endpoint}:\n  ours:   {our_line}\n  theirs: {their_line}")
+    return differences

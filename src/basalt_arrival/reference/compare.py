@@ -32,7 +32,7 @@ class Mismatch:
 
 def compare_timing(ours: dict, theirs: dict, bound: float = BOUND,
                    names: tuple[str, str] = ("ours", "theirs")) -> list[Mismatch]:
-    """Every arrival and slew more than `bound` apart, and every point or check on one side only."""
+    """Every arrival, slew and slack more than `bound` apart, and every point or check on one side only."""
     if not (isinstance(bound, (int, float)) and math.isfinite(bound) and bound >= 0):
         raise ComparisonError(f"bound {bound!r} is not a time")
     our_checks = _checks(ours, names[0])
@@ -52,10 +52,10 @@ def compare_timing(ours: dict, theirs: dict, bound: float = BOUND,
             mismatches.append(Mismatch(endpoint, path_type, "startpoint",
                                        ours=mine["startpoint"], theirs=other["startpoint"]))
         mismatches += _compare_points(key, mine["source_path"], other["source_path"], bound)
-        if abs(mine["data_arrival_time"] - other["data_arrival_time"]) > bound:
-            mismatches.append(Mismatch(endpoint, path_type, "data arrival",
-                                       ours=float(mine["data_arrival_time"]),
-                                       theirs=float(other["data_arrival_time"])))
+        for field, kind in (("data_arrival_time", "data arrival"), ("slack", "slack")):
+            if abs(mine[field] - other[field]) > bound:
+                mismatches.append(Mismatch(endpoint, path_type, kind, ours=float(mine[field]),
+                                           theirs=float(other[field])))
     return mismatches
 
 
@@ -99,6 +99,7 @@ def _checks(result, name: str) -> dict:
         if check["path_type"] not in ("max", "min"):
             raise ComparisonError(f"{where}: path_type {check['path_type']!r}")
         _time(check, "data_arrival_time", where)
+        _time(check, "slack", where)
         if not isinstance(check.get("source_path"), list) or not check["source_path"]:
             raise ComparisonError(f"{where}: source_path missing or empty")
         for position, point in enumerate(check["source_path"]):

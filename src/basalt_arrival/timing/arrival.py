@@ -6,12 +6,15 @@ import math
 from dataclasses import dataclass
 
 from basalt_arrival.errors import TimingError
-from basalt_arrival.timing.delay import MAX, MIN, Delays
+from basalt_arrival.timing.clocks import edge_time as clock_edge_time
+from basalt_arrival.timing.clocks import launch_side
+from basalt_arrival.timing.delay import MAX, MIN, Delays, check_clock_slew
 from basalt_arrival.timing.graph import NET, Edge, Graph, clock_edge_at_source
 from basalt_arrival.timing.library import EDGES, FALL, RISE, opposite
 
-# launching clock, its edge at the source, and how many -through pins were passed
-Tag = tuple[str, str, int]
+# launching clock, its edge at the source, how many -through pins were passed, and
+# the launching register's clock pin and edge there, for pessimism removal
+Tag = tuple[str, str, int, tuple[int, str] | None]
 
 
 @dataclass(slots=True)
@@ -39,10 +42,6 @@ class LatchWindow:
     @property
     def max_borrow(self) -> float:
         return self.closing - self.setup - self.opening
-
-
-def clock_edge_time(clock, edge: str) -> float:
-    return clock.waveform[0] if edge == RISE else clock.waveform[1]
 
 
 def capture_times(launch_clock, launch_edge: str, capture_clock, capture_edge: str) -> tuple[float, float]:
@@ -91,7 +90,7 @@ def latch_windows(graph: Graph, delays: Delays, constraints, endpoint, data_edge
         return []
     slews = delays.slews[MAX]
     setup = table.lookup({
-        "related_pin_transition": slews[endpoint.clock_pin][check.clock_edge],
+        "related_pin_transition": check_clock_slew(delays, constraints, endpoint.clock_pin, check.clock_edge, MAX),
         "constrained_pin_transition": slews[endpoint.pin][data_edge],
     }) * constraints.derates.get(("cell_check", "data", data_edge, "late"), 1.0)
     clocks = constraints.clocks
@@ -159,6 +158,9 @@ def propagate_arrivals(
         if old is None or better(arrival.time, old.time):
             at_pin[edge][tag] = arrival
 
+    network = delays.network
+    launch = launch_side(analysis)
+
     # input ports with an input delay
     if constraints is not None:
         for name, entries in constraints.input_delays.items():
@@ -171,32 +173,39 @@ def propagate_arrivals(
                     continue
                 source_edge = FALL if entry.clock_fall else RISE
                 base = clock_edge_time(clocks[entry.clock], source_edge)
+                base += network.port_latency(entry.clock, source_edge, launch)
                 for edge in EDGES:
                     value = entry.values.get((edge, analysis))
                     if value is None:
                         continue
-                    tag = (entry.clock, source_edge, stage_at(pin, 0))
+                    tag = (entry.clock, source_edge, stage_at(pin, 0), None)
                     drive_delay = drive.get(edge, 0.0) * derate(constraints, "cell_delay", edge, analysis)
                     offer(pin, edge, tag, Arrival(base + value + drive_delay))
 
-    # a clock used as data starts at its source, at its edges
+    # a clock used as data starts at its source, at its edges and source latency
     for pin, names in clock_sources(graph, constraints).items():
         if (start is not None and pin != start) or pin in delays.clock_pins:
             continue
         for name in names:
             for edge in EDGES:
-                time = clock_edge_time(clocks[name], edge)
-                offer(pin, edge, (name, edge, stage_at(pin, 0)), Arrival(time))
+                time = clock_edge_time(clocks[name], edge) + network.source_latency(name, edge, launch)
+                source = (pin, edge) if network.is_propagated(name) else None
+                offer(pin, edge, (name, edge, stage_at(pin, 0), source), Arrival(time))
 
-    # clock pins of sequential cells, ideal clocks
+    # clock pins of sequential cells
     for pin in delays.clock_pins:
         if start is not None and pin != start:
             continue
         for reach in graph.clocks[pin]:
+            propagated = network.is_propagated(reach.clock)
             for edge in EDGES:
                 source_edge = clock_edge_at_source(edge, reach.inverted)
-                time = clock_edge_time(clocks[reach.clock], source_edge)
-                offer(pin, edge, (reach.clock, source_edge, stage_at(pin, 0)), Arrival(time))
+                latency = network.pin_latency(pin, edge, reach.clock, source_edge, launch)
+                if latency is None:
+                    continue
+                time = clock_edge_time(clocks[reach.clock], source_edge) + latency
+                tag = (reach.clock, source_edge, stage_at(pin, 0), (pin, edge) if propagated else None)
+                offer(pin, edge, tag, Arrival(time))
 
     if start is not None and arrivals[start] is None:
         raise TimingError(f"{graph.names[start]} is not a startpoint")
@@ -218,7 +227,7 @@ def propagate_arrivals(
                         given = min(arrival.time, window.opening + window.max_borrow)
                         delay_here = delay * derate(constraints, "cell_delay", in_edge, analysis)
                         target = latch_edge.target
-                        new_tag = (window.clock, window.opening_edge, stage_at(target, stage_at(pin, 0)))
+                        new_tag = (window.clock, window.opening_edge, stage_at(target, stage_at(pin, 0)), None)
                         offer(target, out_edge, new_tag,
                               Arrival(given + delay_here, None, latch_edge, (pin, in_edge, given)))
         is_clock_pin = pin in delays.clock_pins
@@ -242,8 +251,10 @@ def propagate_arrivals(
                 if not sources or allowed is not None and (in_edge, out_edge) not in allowed:
                     continue
                 delay *= derate(constraints, kind, in_edge, analysis)
+                # no pessimism credit through a latch
+                through_latch = arc is not None and arc.latch_data
                 for tag, arrival in sources.items():
-                    new_tag = (tag[0], tag[1], stage_at(target, tag[2]))
+                    new_tag = (tag[0], tag[1], stage_at(target, tag[2]), None if through_latch else tag[3])
                     offer(target, out_edge, new_tag, Arrival(arrival.time + delay, (pin, in_edge, tag), edge))
     return arrivals
 

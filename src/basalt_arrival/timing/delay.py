@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from basalt_arrival.errors import TimingError
 from basalt_arrival.liberty.table import LOAD_VARIABLE, SLEW_VARIABLES, Table
 from basalt_arrival.timing import rails
+from basalt_arrival.timing.clocks import ClockNetwork, propagated_clocks
 from basalt_arrival.timing.graph import NET, Graph, sequential_clock_pins
 from basalt_arrival.timing.library import EDGES, FALL, RISE, Arc, opposite
 from basalt_arrival.timing.wires import Wires
@@ -35,6 +36,9 @@ class Delays:
     # analysis -> input port -> edge -> driving cell delay
     port_delays: dict[str, dict[int, dict[str, float]]] = field(default_factory=dict)
     clock_pins: set[int] = field(default_factory=set)
+    # register clock pins whose slew is a clock's transition rather than propagated
+    ideal_clock_pins: set[int] = field(default_factory=set)
+    network: "ClockNetwork | None" = None
     notes: "_Lookups" = field(default_factory=lambda: _Lookups())
     wires: Wires | None = None
 
@@ -85,6 +89,14 @@ def compute_delays(graph: Graph, constraints, parasitics=None, analyses=ANALYSES
     notes = result.notes
     clocks = constraints.clocks if constraints is not None else {}
     result.clock_pins = sequential_clock_pins(graph)
+    propagated = propagated_clocks(constraints)
+    result.ideal_clock_pins = {
+        pin for pin in result.clock_pins
+        if not all(reach.clock in propagated for reach in graph.clocks[pin])
+    }
+    if propagated:
+        # the capture clock runs early in set-up and late in hold
+        analyses = ANALYSES
 
     for analysis in analyses:
         if analysis in result.slews:
@@ -101,7 +113,7 @@ def compute_delays(graph: Graph, constraints, parasitics=None, analyses=ANALYSES
             if _is_driver(graph, pin):
                 loads[pin] = {edge: _load(graph, pin, edge, analysis, constraints, parasitics) for edge in EDGES}
 
-            if pin in result.clock_pins:
+            if pin in result.ideal_clock_pins:
                 slews[pin] = {
                     edge: pick(
                         _clock_transition(clocks[reach.clock], edge, reach.inverted, analysis)
@@ -132,7 +144,27 @@ def compute_delays(graph: Graph, constraints, parasitics=None, analyses=ANALYSES
 
             _check_limits(graph, pin, slews[pin], loads.get(pin), analysis, notes)
 
+    if result.network is None:
+        result.network = ClockNetwork(graph, result, constraints)
     return result
+
+
+def check_clock_slew(delays: Delays, constraints, pin: int, edge: str, analysis: str) -> float:
+    """The clock pin's slew that a set-up or hold table is read at.
+
+    OpenSTA reads a check at the capture clock's own slew, which is the other
+    analysis's: the early (least) slew for set-up and the late (largest) for hold.
+    """
+    other = MIN if analysis == MAX else MAX
+    graph = delays.graph
+    if pin not in graph.clocks:
+        # no clock, so no check is made at this pin
+        return delays.slews[analysis][pin][edge]
+    if pin in delays.ideal_clock_pins:
+        clocks = constraints.clocks if constraints is not None else {}
+        pick = max if other == MAX else min
+        return pick(_clock_transition(clocks[reach.clock], edge, reach.inverted, other) for reach in graph.clocks[pin])
+    return delays.slews[other][pin][edge]
 
 
 def _is_driver(graph: Graph, pin: int) -> bool:

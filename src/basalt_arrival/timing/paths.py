@@ -8,7 +8,8 @@ from dataclasses import dataclass
 from basalt_arrival.timing.arrival import (
     Arrival, Tag, capture_pairs, capture_times, clock_edge_time, clock_sources, latch_windows,
 )
-from basalt_arrival.timing.delay import MAX, Delays
+from basalt_arrival.timing.clocks import capture_side, launch_side
+from basalt_arrival.timing.delay import MAX, Delays, check_clock_slew
 from basalt_arrival.timing.functions import parse_function
 from basalt_arrival.timing.graph import Endpoint, Graph, clock_edge_at_source
 from basalt_arrival.timing.library import EDGES, FALL, RISE, opposite
@@ -64,6 +65,15 @@ class PathEnd:
     capture_pin_edge: str | None = None
     # the level a gating cell holds its clock at while gated
     gating_held: int | None = None
+    # clock network delay at launch and capture, ideal latency or propagated
+    launch_latency: float = 0.0
+    capture_latency: float = 0.0
+    launch_propagated: bool = False
+    capture_propagated: bool = False
+    uncertainty: float = 0.0
+    inter_clock: bool = False
+    # clock reconvergence pessimism credit
+    pessimism: float = 0.0
 
 
 @dataclass
@@ -85,6 +95,10 @@ class _Candidate:
     clock_pin: int | None = None
     pin_edge: str | None = None
     held: int | None = None
+    latency: float = 0.0
+    uncertainty: float = 0.0
+    pessimism: float = 0.0
+    inter_clock: bool = False
 
 
 def _worse(candidate: _Candidate, worst: _Candidate | None, analysis: str) -> bool:
@@ -113,7 +127,7 @@ def find_path_ends(
     ends: list[tuple[_Candidate, str, int, str]] = []
     for pin, worst in _check_ends(graph, delays, arrivals, constraints, analysis, stages, end):
         ends.append((worst, graph.names[pin], pin, "check"))
-    for pin, worst in _output_ends(graph, arrivals, constraints, analysis, stages, end):
+    for pin, worst in _output_ends(graph, delays, arrivals, constraints, analysis, stages, end):
         ends.append((worst, graph.names[pin], pin, "output"))
     for pin, worst in _gating_ends(graph, delays, arrivals, constraints, analysis, stages, end):
         ends.append((worst, graph.names[pin], pin, "gating"))
@@ -142,8 +156,21 @@ def checked_without_arrival(graph: Graph, arrivals, analysis: str) -> list[str]:
     })
 
 
+def _capture(network, tag: Tag, pin: int, pin_edge: str, clock: str, edge: str, analysis: str):
+    """Capture clock latency, uncertainty and pessimism credit at a clock pin; None where the edge misses it."""
+    latency = network.pin_latency(pin, pin_edge, clock, edge, capture_side(analysis))
+    if latency is None:
+        return None
+    check = "setup" if analysis == MAX else "hold"
+    uncertainty, inter_clock = network.uncertainty((tag[0], tag[1]), (clock, edge), check)
+    launch = None if tag[3] is None else (*tag[3], tag[0], tag[1])
+    pessimism = network.pessimism(launch, (pin, pin_edge, clock, edge), analysis)
+    return latency, uncertainty, pessimism, inter_clock
+
+
 def _check_ends(graph, delays, arrivals, constraints, analysis, stages, end):
     clocks = constraints.clocks if constraints is not None else {}
+    network = delays.network
     slews = delays.slews[analysis]
     wanted = "setup" if analysis == MAX else "hold"
     late_or_early = "late" if analysis == MAX else "early"
@@ -166,7 +193,8 @@ def _check_ends(graph, delays, arrivals, constraints, analysis, stages, end):
                 if table is None:
                     continue
                 value = table.lookup({
-                    "related_pin_transition": slews[endpoint.clock_pin][check.clock_edge],
+                    "related_pin_transition": check_clock_slew(delays, constraints, endpoint.clock_pin,
+                                                               check.clock_edge, analysis),
                     "constrained_pin_transition": slews[pin][data_edge],
                 })
                 if constraints is not None:
@@ -193,17 +221,22 @@ def _check_ends(graph, delays, arrivals, constraints, analysis, stages, end):
                         continue
                     for reach in graph.clocks.get(endpoint.clock_pin, []):
                         capture_edge = clock_edge_at_source(check.clock_edge, reach.inverted)
+                        capture = _capture(network, tag, endpoint.clock_pin, check.clock_edge, reach.clock,
+                                           capture_edge, analysis)
+                        if capture is None:
+                            continue
+                        latency, uncertainty, pessimism, _ = capture
                         capture_clock = clocks[reach.clock]
                         setup_time, hold_time = capture_times(clocks[tag[0]], tag[1], capture_clock, capture_edge)
                         group = ASYNCHRONOUS if check.asynchronous else reach.clock
                         if analysis == MAX:
-                            required = setup_time - value
+                            required = setup_time + latency - uncertainty + pessimism - value
                             candidate = _Candidate(
                                 required - arrival.time, data_edge, tag, arrival, required, reach.clock,
                                 capture_edge, setup_time, check.label, value, group,
                             )
                         else:
-                            required = hold_time + value
+                            required = hold_time + latency + uncertainty - pessimism + value
                             candidate = _Candidate(
                                 arrival.time - required, data_edge, tag, arrival, required, reach.clock,
                                 capture_edge, hold_time, check.label, value, group,
@@ -211,6 +244,7 @@ def _check_ends(graph, delays, arrivals, constraints, analysis, stages, end):
                         candidate.capture_inverted = reach.inverted
                         candidate.clock_pin = endpoint.clock_pin
                         candidate.pin_edge = check.clock_edge
+                        candidate.latency, candidate.uncertainty, candidate.pessimism, candidate.inter_clock = capture
                         if _worse(candidate, worst, analysis):
                             worst = candidate
         if worst is not None:
@@ -285,22 +319,34 @@ def _gating_ends(graph, delays, arrivals, constraints, analysis, stages, end):
                     continue
                 for reach in graph.clocks[clock_pin]:
                     capture_edge = clock_edge_at_source(pin_edge, reach.inverted)
+                    capture_clock = _capture(delays.network, tag, clock_pin, pin_edge, reach.clock, capture_edge,
+                                             analysis)
+                    if capture_clock is None:
+                        continue
+                    latency, uncertainty, pessimism, inter_clock = capture_clock
                     capture, _ = capture_times(clocks[tag[0]], tag[1], clocks[reach.clock], capture_edge)
-                    slack = capture - arrival.time if analysis == MAX else arrival.time - capture
+                    if analysis == MAX:
+                        required = capture + latency - uncertainty + pessimism
+                        slack = required - arrival.time
+                    else:
+                        required = capture + latency + uncertainty - pessimism
+                        slack = arrival.time - required
                     kind = "clock gating setup" if analysis == MAX else "clock gating hold"
-                    candidate = _Candidate(slack, data_edge, tag, arrival, capture, reach.clock, capture_edge,
+                    candidate = _Candidate(slack, data_edge, tag, arrival, required, reach.clock, capture_edge,
                                            capture, kind, 0.0, GATED_CLOCK, None, reach.inverted,
-                                           clock_pin, pin_edge, held)
+                                           clock_pin, pin_edge, held, latency, uncertainty, pessimism, inter_clock)
                     if _worse(candidate, worst, analysis):
                         worst = candidate
         if worst is not None:
             yield gate, worst
 
 
-def _output_ends(graph, arrivals, constraints, analysis, stages, end):
+def _output_ends(graph, delays, arrivals, constraints, analysis, stages, end):
     if constraints is None:
         return
     clocks = constraints.clocks
+    network = delays.network
+    check = "setup" if analysis == MAX else "hold"
     for name, entries in constraints.output_delays.items():
         pin = graph.pin(name)
         if end is not None and pin != end:
@@ -317,18 +363,21 @@ def _output_ends(graph, arrivals, constraints, analysis, stages, end):
                 value = entry.values.get((data_edge, analysis))
                 if value is None:
                     continue
+                latency = network.port_latency(entry.clock, capture_edge, capture_side(analysis))
                 for tag, arrival in at_pin[data_edge].items():
                     if tag[2] != stages:
                         continue
+                    uncertainty, inter_clock = network.uncertainty((tag[0], tag[1]), (entry.clock, capture_edge), check)
                     setup_time, hold_time = capture_times(clocks[tag[0]], tag[1], clocks[entry.clock], capture_edge)
                     if analysis == MAX:
-                        required = setup_time - value
+                        required = setup_time + latency - uncertainty - value
                         candidate = _Candidate(required - arrival.time, data_edge, tag, arrival, required,
                                                entry.clock, capture_edge, setup_time, "output", value, entry.clock)
                     else:
-                        required = hold_time - value
+                        required = hold_time + latency + uncertainty - value
                         candidate = _Candidate(arrival.time - required, data_edge, tag, arrival, required,
                                                entry.clock, capture_edge, hold_time, "output", value, entry.clock)
+                    candidate.latency, candidate.uncertainty, candidate.inter_clock = latency, uncertainty, inter_clock
                     if _worse(candidate, worst, analysis):
                         worst = candidate
         if worst is not None:
@@ -387,6 +436,13 @@ def _trace(graph, delays, arrivals, analysis, pin, worst: _Candidate, clocks, en
             if entry.clock == tag[0] and (FALL if entry.clock_fall else RISE) == tag[1]:
                 input_delay = entry.values.get((chain[0][1], analysis))
 
+    network = delays.network
+    launch_latency = 0.0
+    if start_kind in ("clock", "clock source"):
+        launch_latency = chain[0][2].time - clock_edge_time(clocks[tag[0]], tag[1])
+    elif start_kind == "input":
+        launch_latency = network.port_latency(tag[0], tag[1], launch_side(analysis))
+
     launch_inverted = False
     if start_kind in ("clock", "latch"):
         clock_pin = start
@@ -424,4 +480,11 @@ def _trace(graph, delays, arrivals, analysis, pin, worst: _Candidate, clocks, en
         capture_pin=None if worst.clock_pin is None else graph.names[worst.clock_pin],
         capture_pin_edge=worst.pin_edge,
         gating_held=worst.held,
+        launch_latency=launch_latency,
+        capture_latency=worst.latency,
+        launch_propagated=network.is_propagated(tag[0]) and start_kind in ("clock", "clock source", "input"),
+        capture_propagated=network.is_propagated(worst.capture_clock),
+        uncertainty=worst.uncertainty,
+        inter_clock=worst.inter_clock,
+        pessimism=worst.pessimism,
     )

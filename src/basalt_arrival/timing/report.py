@@ -13,6 +13,7 @@ RULE = "-" * 79
 HEADER = "      Cap      Slew     Delay      Time   Description"
 MARK = {"rise": "^", "fall": "v"}
 NS, PF = 1e-9, 1e-12
+POINT_WIDTH = 80
 
 
 def _number(value: float | None, width: int, scale: float, digits: int) -> str:
@@ -101,39 +102,55 @@ def _sequential_text(graph, pin_name: str) -> str:
     return f"{'rising' if positive else 'falling'} edge-triggered flip-flop"
 
 
+def _point_lines(key: str, text: str) -> list[str]:
+    """OpenSTA moves the description to a line of its own past 80 characters."""
+    line = f"{key}: {text}"
+    if len(line) <= POINT_WIDTH:
+        return [line]
+    name, _, description = text.rpartition(" (")
+    return [f"{key}: {name}", " " * (len(key) + 2) + f"({description}"]
+
+
 def format_path(graph, clocks, path: PathEnd, digits: int = 4) -> list[str]:
     if path.report_shift:
         path = _shifted(path)
     lines = [
-        f"Startpoint: {_start_text(graph, path)}",
-        f"Endpoint: {_end_text(graph, path)}",
+        *_point_lines("Startpoint", _start_text(graph, path)),
+        *_point_lines("Endpoint", _end_text(graph, path)),
         f"Path Group: {path.group or path.capture_clock}",
         f"Path Type: {path.path_type}",
         "",
         HEADER,
         RULE,
     ]
-    launch_slew = clocks[path.launch_clock].transition.get((path.launch_edge, path.path_type), 0.0)
+    launch_slew = None
+    if not path.launch_propagated:
+        launch_slew = clocks[path.launch_clock].transition.get((path.launch_edge, path.path_type), 0.0)
     launch_name = _clock_name(path.launch_clock, path.launch_inverted)
     launch_edge = _clock_line_edge(path.launch_edge, path.launch_inverted)
     lines.append(_line(None, launch_slew, path.launch_time, path.launch_time, None, f"clock {launch_name} ({launch_edge} edge)", digits))
     if path.start_kind == "clock source":
         # a clock used as data: its whole way is clock network
         last = path.points[-1]
-        lines.append(_line(None, None, last.arrival - path.launch_time, last.arrival, None, "clock network delay", digits))
+        start = path.launch_time + path.launch_latency
+        if path.launch_latency:
+            lines.append(_line(None, None, path.launch_latency, start, None, "clock source latency", digits))
+        lines.append(_line(None, None, last.arrival - start, last.arrival, None, "clock network delay", digits))
         lines.append(_line(None, None, None, last.arrival, last.edge, _describe_pin(graph, last.pin), digits))
         points = []
     else:
-        lines.append(_line(None, None, 0.0, path.launch_time, None, "clock network delay (ideal)", digits))
+        network = _network_text(path.launch_propagated)
+        lines.append(_line(None, None, path.launch_latency, path.launch_time + path.launch_latency, None,
+                           network, digits))
         points = path.points
 
-    previous = path.launch_time
+    previous = path.launch_time + path.launch_latency
     first = path.points[0]
     if path.start_kind == "latch":
         lines.append(_line(None, None, path.given - path.launch_time, path.given, None, "time given to startpoint", digits))
         previous = path.given
     if path.start_kind == "input" and path.input_delay is not None:
-        time = path.launch_time + path.input_delay
+        time = previous + path.input_delay
         lines.append(_line(None, None, path.input_delay, time, first.edge, "input external delay", digits))
         previous = time
     for number, point in enumerate(points):
@@ -146,25 +163,36 @@ def format_path(graph, clocks, path: PathEnd, digits: int = 4) -> list[str]:
     lines.append(_line(None, None, None, path.data_arrival_time, None, "data arrival time", digits))
     lines.append("")
 
-    capture_slew = clocks[path.capture_clock].transition.get((path.capture_edge, path.path_type), 0.0)
+    capture_slew = None
+    if not path.capture_propagated:
+        capture_slew = clocks[path.capture_clock].transition.get((path.capture_edge, path.path_type), 0.0)
     capture_name = _clock_name(path.capture_clock, path.capture_inverted)
     capture_edge = _clock_line_edge(path.capture_edge, path.capture_inverted)
     lines.append(_line(None, capture_slew, path.capture_time, path.capture_time, None, f"clock {capture_name} ({capture_edge} edge)", digits))
-    lines.append(_line(None, None, 0.0, path.capture_time, None, "clock network delay (ideal)", digits))
-    lines.append(_line(None, None, 0.0, path.capture_time, None, "clock reconvergence pessimism", digits))
+    time = path.capture_time + path.capture_latency
+    lines.append(_line(None, None, path.capture_latency, time, None, _network_text(path.capture_propagated), digits))
+    setup = path.path_type == MAX
+    if path.uncertainty:
+        delay = -path.uncertainty if setup else path.uncertainty
+        time += delay
+        label = "inter-clock uncertainty" if path.inter_clock else "clock uncertainty"
+        lines.append(_line(None, None, delay, time, None, label, digits))
+    delay = path.pessimism if setup else -path.pessimism
+    time += delay
+    lines.append(_line(None, None, delay, time, None, "clock reconvergence pessimism", digits))
     if path.end_kind == "output":
         delay = -path.check_value
-        lines.append(_line(None, None, delay, path.capture_time + delay, None, "output external delay", digits))
+        lines.append(_line(None, None, delay, time + delay, None, "output external delay", digits))
     else:
-        lines.append(_line(None, None, None, path.capture_time, path.capture_pin_edge, _describe_pin(graph, path.capture_pin), digits))
+        lines.append(_line(None, None, None, time, path.capture_pin_edge, _describe_pin(graph, path.capture_pin), digits))
         if path.end_kind == "gating":
-            lines.append(_line(None, None, 0.0, path.capture_time, None, f"{path.check_kind} time", digits))
+            lines.append(_line(None, None, 0.0, time, None, f"{path.check_kind} time", digits))
         elif path.latch is not None:
             borrow = path.latch["borrow"]
-            lines.append(_line(None, None, borrow, path.capture_time + borrow, None, "time borrowed from endpoint", digits))
+            lines.append(_line(None, None, borrow, time + borrow, None, "time borrowed from endpoint", digits))
         else:
-            delay = -path.check_value if path.path_type == MAX else path.check_value
-            lines.append(_line(None, None, delay, path.capture_time + delay, None, f"library {path.check_kind} time", digits))
+            delay = -path.check_value if setup else path.check_value
+            lines.append(_line(None, None, delay, time + delay, None, f"library {path.check_kind} time", digits))
     lines.append(_line(None, None, None, path.required_time, None, "data required time", digits))
     lines.append(RULE)
     lines.append(_line(None, None, None, path.required_time, None, "data required time", digits))
@@ -188,6 +216,10 @@ def format_path(graph, clocks, path: PathEnd, digits: int = 4) -> list[str]:
             rule,
         ]
     return lines
+
+
+def _network_text(propagated: bool) -> str:
+    return f"clock network delay ({'propagated' if propagated else 'ideal'})"
 
 
 def _shifted(path: PathEnd) -> PathEnd:
