@@ -131,69 +131,41 @@ class _OpenNet:
     resistors: list[tuple[str, str, float]] = field(default_factory=list)
 
 
-class _Reader:
-    def __init__(self, path: Path, netlist: Netlist | None):
+class SpefSyntax:
+    """What the SPEF readers share: tokens, numbers, names and the parts of a *D_NET.
+
+    A reader adds keyword, name_map_entry, connection, capacitor, resistor and close;
+    its open nets carry part, spef_name and line.
+    """
+
+    error = DesignError
+    # sections besides *NAME_MAP whose lines go to listing()
+    listings: tuple[str, ...] = ()
+
+    def __init__(self, path: Path):
         self.path = path
-        self.netlist = netlist
-        self.header: dict[str, int] = {}
-        self.header_done = False
-        self.design = ""
         self.divider = "/"
         self.delimiter = ":"
-        self.bus = ("[", "]")
-        self.units: dict[str, float] = {}
+        self.bus: tuple[str, str | None] = ("[", "]")
+        # index: name and the line that maps it
         self.name_map: dict[int, tuple[str, int]] = {}
-        self.ports: dict[str, int] = {}
         self.section: str | None = None
-        self.open_net: _OpenNet | None = None
-        self.nets: dict[str, RCNetwork] = {}
-        self.last_line = 0
+        self.open_net = None
 
     def fail(self, line: int, message: str):
-        raise DesignError(f"{self.path}, line {line}: {message}")
-
-    def read(self) -> Parasitics:
-        first = True
-        for number, tokens in self.lines():
-            if first and tokens[0] != "*SPEF":
-                self.fail(number, f"a SPEF file starts with *SPEF, found {tokens[0]}")
-            first = False
-            self.line(number, tokens)
-        last = max(self.last_line, 1)
-        if first:
-            self.fail(last, "empty file, no *SPEF line")
-        if self.open_net is not None:
-            net = self.open_net
-            self.fail(last, f"file ends inside *D_NET {net.spef_name} of line {net.line}, no *END")
-        self.end_header(last)
-
-        if self.netlist is not None:
-            missing = [name for name in _nets_needing_parasitics(self.netlist) if name not in self.nets]
-            if missing:
-                self.fail(last, _missing_nets_message(missing, self.netlist))
-        return Parasitics(self.path, self.design, self.nets, dict(self.units))
+        raise self.error(f"{self.path}, line {line}: {message}")
 
     # tokens
 
-    def lines(self) -> Iterator[tuple[int, list[str]]]:
-        try:
-            handle = open(self.path, "rb")
-        except OSError as error:
-            raise DesignError(f"{self.path}: cannot read SPEF: {error.strerror}") from None
+    def tokenize(self, lines: Iterable[tuple[int, str]]) -> Iterator[tuple[int, list[str]]]:
         comment_line = 0
-        with handle:
-            for number, raw in enumerate(handle, 1):
-                self.last_line = number
-                try:
-                    text = raw.decode("utf-8")
-                except UnicodeDecodeError:
-                    self.fail(number, "not UTF-8 text")
-                if not comment_line and not any(mark in text for mark in ("\\", '"', "//", "/*")):
-                    tokens = text.split()
-                else:
-                    tokens, comment_line = self.split(text, number, comment_line)
-                if tokens:
-                    yield number, tokens
+        for number, text in lines:
+            if not comment_line and not any(mark in text for mark in ("\\", '"', "//", "/*")):
+                tokens = text.split()
+            else:
+                tokens, comment_line = self.split(text, number, comment_line)
+            if tokens:
+                yield number, tokens
         if comment_line:
             self.fail(comment_line, "comment /* is never closed")
 
@@ -223,6 +195,7 @@ class _Reader:
             elif text.startswith("//", index):
                 break
             elif text.startswith("/*", index):
+                self.comment_opened(number)
                 flush()
                 comment_line = number
                 index += 2
@@ -241,6 +214,9 @@ class _Reader:
         flush()
         return tokens, comment_line
 
+    def comment_opened(self, number: int):
+        """Called at each /*; a reader that refuses block comments fails here."""
+
     def number(self, line: int, token: str, what: str) -> float:
         if NUMBER.fullmatch(token):
             return float(token)
@@ -250,11 +226,21 @@ class _Reader:
         self.fail(line, f"{what} {token} is not a number")
 
     def index(self, line: int, token: str, what: str) -> int:
-        if not token.isdigit():
+        if not (token.isascii() and token.isdigit()):
             self.fail(line, f"{what} index {token} is not a whole number")
         return int(token)
 
+    def node_token(self, number: int, token: str) -> str:
+        if NUMBER.fullmatch(token):
+            self.fail(number, f"node {token} is a number, so the entry is garbled")
+        return token
+
     # names
+
+    def name_map_index(self, number: int, tokens: list[str]) -> int:
+        if len(tokens) != 2 or not INDEX.fullmatch(tokens[0]):
+            self.fail(number, f"a *NAME_MAP entry is *index name, found {' '.join(tokens)}")
+        return int(tokens[0][1:])
 
     def expand(self, line: int, token: str) -> str:
         """Replaces a leading *N name-map reference, as in *12 or *12:A."""
@@ -272,36 +258,137 @@ class _Reader:
         return re.sub(r"\\(.)", r"\1", raw, flags=re.DOTALL)
 
     def netlist_name(self, raw: str) -> str:
-        """SPEF name as the netlist spells it: hierarchy by /, bus bits in [ ]."""
-        replacements = {self.divider: "/", self.bus[0]: "["}
-        if self.bus[1] is not None:
-            replacements[self.bus[1]] = "]"
-        out: list[str] = []
-        index = 0
-        while index < len(raw):
-            character = raw[index]
-            if character == "\\":
-                out.append(raw[index + 1])
-                index += 2
-            else:
-                out.append(replacements.get(character, character))
-                index += 1
-        return "".join(out)
+        return netlist_name(raw, self.divider, self.bus)
 
     def split_last(self, raw: str) -> tuple[str, str] | None:
-        """Splits at the last delimiter that is not escaped."""
-        position = -1
-        index = 0
-        while index < len(raw):
-            if raw[index] == "\\":
-                index += 2
-                continue
-            if raw[index] == self.delimiter:
-                position = index
-            index += 1
-        if position <= 0 or position == len(raw) - 1:
-            return None
-        return raw[:position], raw[position + 1:]
+        return split_last(raw, self.delimiter)
+
+    def separator(self, head: str, values: list[str]):
+        """Takes a *DIVIDER, *DELIMITER or *BUS_DELIMITER that the reader has checked."""
+        characters = "".join(values)
+        if head == "*DIVIDER":
+            self.divider = characters
+        elif head == "*DELIMITER":
+            self.delimiter = characters
+        else:
+            self.bus = (characters[0], characters[1] if len(characters) == 2 else None)
+
+    def pin(self, number: int, kind: str, raw: str, node: str) -> str:
+        """The netlist pin of a *P or *I node: a port, or inst/PIN."""
+        if kind == "*P":
+            return self.netlist_name(raw)
+        parts = self.split_last(raw)
+        if parts is None:
+            self.fail(number, f"instance pin {node} lacks the delimiter {self.delimiter}")
+        return f"{self.netlist_name(parts[0])}/{self.netlist_name(parts[1])}"
+
+    # lines
+
+    def line(self, number: int, tokens: list[str]):
+        head = tokens[0]
+        net = self.open_net
+        if net is not None and net.part == "*CONN" and head in ("*P", "*I", "*N"):
+            self.connection(number, tokens, net)
+        elif KEYWORD.fullmatch(head):
+            self.keyword(number, head, tokens[1:])
+        elif net is not None and net.part == "*CAP":
+            self.capacitor(number, tokens, net)
+        elif net is not None and net.part == "*RES":
+            self.resistor(number, tokens, net)
+        elif net is None and self.section == "*NAME_MAP":
+            self.name_map_entry(number, tokens)
+        elif net is None and self.section in self.listings:
+            self.listing(number, tokens)
+        else:
+            where = f"in {net.part} of *D_NET {net.spef_name}" if net is not None else "here"
+            self.fail(number, f"unexpected line starting {head} {where}")
+
+    def net_part(self, number: int, head: str, values: list[str]):
+        """*CONN, *CAP, *RES or *END."""
+        net = self.open_net
+        if net is None:
+            self.fail(number, f"{head} outside a *D_NET")
+        if values:
+            self.fail(number, f"{head} takes no values, found {len(values)}")
+        if head == "*END":
+            self.close(number, net)
+            return
+        order = ("*D_NET", *NET_PARTS)
+        if order.index(head) <= order.index(net.part):
+            self.fail(number, f"{head} after {net.part} in *D_NET {net.spef_name}")
+        net.part = head
+
+    def unclosed(self, line: int):
+        net = self.open_net
+        if net is not None:
+            self.fail(line, f"file ends inside *D_NET {net.spef_name} of line {net.line}, no *END")
+
+    def own_side(self, entry, members: set[str], net) -> int:
+        """Which end of a coupling capacitor is on net: 0 or 1."""
+        owned = [node in members or named for node, named in zip(entry.nodes, entry.named_after_net)]
+        if all(owned):
+            self.fail(entry.line, f"coupling capacitor joins {entry.nodes[0]} and {entry.nodes[1]},"
+                                  f" both nodes of net {net.spef_name}")
+        if not any(owned):
+            self.fail(entry.line, f"coupling capacitor joins {entry.nodes[0]} and {entry.nodes[1]},"
+                                  f" neither a node of net {net.spef_name}")
+        return owned.index(True)
+
+
+class _Reader(SpefSyntax):
+    listings = ("*PORTS",)
+
+    def __init__(self, path: Path, netlist: Netlist | None):
+        super().__init__(path)
+        self.netlist = netlist
+        self.header: dict[str, int] = {}
+        self.header_done = False
+        self.design = ""
+        self.units: dict[str, float] = {}
+        self.ports: dict[str, int] = {}
+        self.open_net: _OpenNet | None = None
+        self.nets: dict[str, RCNetwork] = {}
+        self.last_line = 0
+
+    def read(self) -> Parasitics:
+        first = True
+        for number, tokens in self.lines():
+            if first and tokens[0] != "*SPEF":
+                self.fail(number, f"a SPEF file starts with *SPEF, found {tokens[0]}")
+            first = False
+            self.line(number, tokens)
+        last = max(self.last_line, 1)
+        if first:
+            self.fail(last, "empty file, no *SPEF line")
+        self.unclosed(last)
+        self.end_header(last)
+
+        if self.netlist is not None:
+            missing = [name for name in _nets_needing_parasitics(self.netlist) if name not in self.nets]
+            if missing:
+                self.fail(last, _missing_nets_message(missing, self.netlist))
+        return Parasitics(self.path, self.design, self.nets, dict(self.units))
+
+    # tokens
+
+    def lines(self) -> Iterator[tuple[int, list[str]]]:
+        try:
+            handle = open(self.path, "rb")
+        except OSError as error:
+            raise DesignError(f"{self.path}: cannot read SPEF: {error.strerror}") from None
+        with handle:
+            yield from self.tokenize(self.decoded(handle))
+
+    def decoded(self, handle) -> Iterator[tuple[int, str]]:
+        for number, raw in enumerate(handle, 1):
+            self.last_line = number
+            try:
+                text = raw.decode("utf-8")
+            except UnicodeDecodeError:
+                self.fail(number, "not UTF-8 text")
+            yield number, text
+
+    # names
 
     def own_node(self, number: int, raw: str, node: str, net: _OpenNet):
         """A node of this net: a *CONN entry, or an internal node written net:N with N an integer."""
@@ -325,25 +412,6 @@ class _Reader:
 
     # lines
 
-    def line(self, number: int, tokens: list[str]):
-        head = tokens[0]
-        net = self.open_net
-        if net is not None and net.part == "*CONN" and head in ("*P", "*I", "*N"):
-            self.connection(number, tokens, net)
-        elif KEYWORD.fullmatch(head):
-            self.keyword(number, head, tokens[1:])
-        elif self.section == "*NAME_MAP":
-            self.name_map_entry(number, tokens)
-        elif self.section == "*PORTS":
-            self.port(number, tokens)
-        elif net is not None and net.part == "*CAP":
-            self.capacitor(number, tokens, net)
-        elif net is not None and net.part == "*RES":
-            self.resistor(number, tokens, net)
-        else:
-            where = f"in {net.part} of *D_NET {net.spef_name}" if net is not None else "here"
-            self.fail(number, f"unexpected line starting {head} {where}")
-
     def keyword(self, number: int, head: str, values: list[str]):
         if head in REFUSED:
             self.fail(number, f"{head} is not supported, only *D_NET detailed nets are read")
@@ -359,20 +427,10 @@ class _Reader:
             self.fail(number, f"unknown keyword {head}")
         self.end_header(number)
 
-        net = self.open_net
         if head in NET_PARTS or head == "*END":
-            if net is None:
-                self.fail(number, f"{head} outside a *D_NET")
-            if values:
-                self.fail(number, f"{head} takes no values, found {len(values)}")
-            if head == "*END":
-                self.close(number, net)
-                return
-            order = ("*D_NET", *NET_PARTS)
-            if order.index(head) <= order.index(net.part):
-                self.fail(number, f"{head} after {net.part} in *D_NET {net.spef_name}")
-            net.part = head
+            self.net_part(number, head, values)
             return
+        net = self.open_net
         if net is not None:
             self.fail(number, f"{head} inside *D_NET {net.spef_name} of line {net.line}, *END missing")
         if head == "*D_NET":
@@ -399,16 +457,13 @@ class _Reader:
         elif head in ("*DIVIDER", "*DELIMITER"):
             if len(values) != 1 or len(values[0]) != 1 or values[0] not in HIERARCHY_CHARACTERS:
                 self.fail(number, f"{head} takes one of {' '.join(HIERARCHY_CHARACTERS)}")
-            if head == "*DIVIDER":
-                self.divider = values[0]
-            else:
-                self.delimiter = values[0]
+            self.separator(head, values)
         elif head == "*BUS_DELIMITER":
             characters = "".join(values)
             if (len(values) > 2 or not 1 <= len(characters) <= 2 or characters[0] not in BUS_OPENINGS
                     or (len(characters) == 2 and characters[1] not in BUS_CLOSINGS)):
                 self.fail(number, f"{head} takes an opening and a closing bus character, as in [ ]")
-            self.bus = (characters[0], characters[1] if len(characters) == 2 else None)
+            self.separator(head, values)
         else:
             quoted = [value for value in values if len(value) >= 2 and value[0] == value[-1] == '"']
             many = head == "*DESIGN_FLOW"
@@ -426,14 +481,15 @@ class _Reader:
         self.header_done = True
 
     def name_map_entry(self, number: int, tokens: list[str]):
-        if len(tokens) != 2 or not INDEX.fullmatch(tokens[0]):
-            self.fail(number, f"a *NAME_MAP entry is *index name, found {' '.join(tokens)}")
-        index = int(tokens[0][1:])
+        index = self.name_map_index(number, tokens)
         if index in self.name_map:
             self.fail(number, f"name-map index {tokens[0]} given twice, first at line {self.name_map[index][1]}")
         if NAME_REFERENCE.fullmatch(tokens[1]) or tokens[1].startswith('"'):
             self.fail(number, f"name-map entry {tokens[0]} maps to {tokens[1]}, not a name")
         self.name_map[index] = (tokens[1], number)
+
+    def listing(self, number: int, tokens: list[str]):
+        self.port(number, tokens)
 
     def port(self, number: int, tokens: list[str]):
         if len(tokens) < 2:
@@ -516,13 +572,7 @@ class _Reader:
             self.fail(number, f"{kind} {tokens[1]} has no direction")
         direction = self.direction(number, tokens[2])
         self.attributes(number, tokens[3:])
-        if kind == "*P":
-            pin = self.netlist_name(raw)
-        else:
-            parts = self.split_last(raw)
-            if parts is None:
-                self.fail(number, f"instance pin {node} lacks the delimiter {self.delimiter}")
-            pin = f"{self.netlist_name(parts[0])}/{self.netlist_name(parts[1])}"
+        pin = self.pin(number, kind, raw, node)
 
         if self.netlist is not None and pin not in _netlist_pins(self.netlist, net.name):
             self.fail(number, f"unknown pin {pin}: not a pin of net {net.name} in the netlist {self.netlist.path}")
@@ -552,11 +602,6 @@ class _Reader:
         net.capacitors.append(_Coupling(number, (nodes[0], nodes[1]),
                                         (self.named_after(raws[0], net), self.named_after(raws[1], net)), value))
 
-    def node_token(self, number: int, token: str) -> str:
-        if NUMBER.fullmatch(token):
-            self.fail(number, f"node {token} is a number, so the entry is garbled")
-        return token
-
     def resistor(self, number: int, tokens: list[str], net: _OpenNet):
         if len(tokens) != 4:
             self.fail(number, f"a *RES entry has 4 fields, found {len(tokens)}")
@@ -582,14 +627,7 @@ class _Reader:
             if isinstance(entry, tuple):
                 node, value = entry
             else:
-                owned = [node in members or named for node, named in zip(entry.nodes, entry.named_after_net)]
-                if all(owned):
-                    self.fail(entry.line, f"coupling capacitor joins {entry.nodes[0]} and {entry.nodes[1]},"
-                                          f" both nodes of net {net.spef_name}")
-                if not any(owned):
-                    self.fail(entry.line, f"coupling capacitor joins {entry.nodes[0]} and {entry.nodes[1]},"
-                                          f" neither a node of net {net.spef_name}")
-                node, value = entry.nodes[owned.index(True)], entry.value
+                node, value = entry.nodes[self.own_side(entry, members, net)], entry.value
             capacitance[node] = capacitance.get(node, 0.0) + value
 
         # one connected network
@@ -777,3 +815,37 @@ def _net_lines(path: Path, network: RCNetwork, netlist: Netlist | None, ports: d
     if resistors:
         lines += ["*RES", *resistors]
     return lines + ["*END"]
+
+
+def netlist_name(raw: str, divider: str, bus: tuple[str, str | None]) -> str:
+    """SPEF name as the netlist spells it: hierarchy by /, bus bits in [ ]."""
+    replacements = {divider: "/", bus[0]: "["}
+    if bus[1] is not None:
+        replacements[bus[1]] = "]"
+    out: list[str] = []
+    index = 0
+    while index < len(raw):
+        character = raw[index]
+        if character == "\\":
+            out.append(raw[index + 1])
+            index += 2
+        else:
+            out.append(replacements.get(character, character))
+            index += 1
+    return "".join(out)
+
+
+def split_last(raw: str, delimiter: str) -> tuple[str, str] | None:
+    """Splits at the last delimiter that is not escaped."""
+    position = -1
+    index = 0
+    while index < len(raw):
+        if raw[index] == "\\":
+            index += 2
+            continue
+        if raw[index] == delimiter:
+            position = index
+        index += 1
+    if position <= 0 or position == len(raw) - 1:
+        return None
+    return raw[:position], raw[position + 1:]

@@ -2,9 +2,7 @@
 import argparse
 import json
 import math
-import os
 import re
-import subprocess
 import sys
 import tempfile
 import time
@@ -13,7 +11,7 @@ from collections.abc import Iterable
 from pathlib import Path
 
 from ..config import ROOT
-from .opensta import MESSAGE_LINE, OpenStaError, _paths, _scale, _tcl_word, failure_message
+from .opensta import MESSAGE_LINE, OpenStaError, _paths, _scale, _tcl_word, failure_message, run_sta
 
 SCRIPT = ROOT / "tcl" / "opensta_dcalc.tcl"
 CALCULATORS = ("lumped_cap", "dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi")
@@ -104,29 +102,11 @@ def run_calculators(liberties, verilog, top: str, sdc, spef, calculators: Iterab
 
 
 def _run(folder: Path, script: str, calculator: str, expected: tuple[str, ...]) -> dict:
-    script_path = folder / "opensta_dcalc.tcl"
-    script_path.write_text(script)
-    command = ["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", script_path.name]
     where = f"OpenSTA {calculator} run in {folder}"
     started = time.perf_counter()
-    try:
-        completed = subprocess.run(
-            command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise OpenStaError(f"OpenSTA {calculator} run: sta not found on PATH") from None
+    output = run_sta(folder, script, "opensta_dcalc", where, f"OpenSTA {calculator} run")
     seconds = time.perf_counter() - started
-    log = folder / "opensta_dcalc.log"
-    log.write_text(completed.stdout + completed.stderr)
-
-    if completed.returncode < 0:
-        raise OpenStaError(f"{where}: sta ended by signal {-completed.returncode}; see {log}")
-    if completed.returncode != 0:
-        tail = " | ".join(completed.stdout.strip().splitlines()[-3:])
-        raise OpenStaError(f"{where}: sta exited {completed.returncode}: {tail}")
-    if completed.stderr.strip():
-        raise OpenStaError(f"{where}: sta wrote to stderr: {completed.stderr.strip().splitlines()[0]}")
-    result = parse_output(completed.stdout, calculator, where=where, expected=expected)
+    result = parse_output(output, calculator, where=where, expected=expected)
     result["seconds"] = round(seconds, 3)
     return result
 

@@ -95,7 +95,14 @@ def _tcl_word(text: str) -> str:
 
 
 def _run(folder: Path, script: str, analysis: str, expected: tuple[str, ...] = ()) -> dict:
-    script_path = folder / "opensta_run.tcl"
+    where = f"OpenSTA run in {folder}"
+    output = run_sta(folder, script, "opensta_run", where, "OpenSTA run")
+    return parse_output(output, analysis, where=where, expected=expected)
+
+
+def run_sta(folder: Path, script: str, name: str, where: str, what: str) -> str:
+    """Runs one script in a single-threaded sta and returns its output; a crash, exit or stderr line raises."""
+    script_path = folder / f"{name}.tcl"
     script_path.write_text(script)
     command = ["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", script_path.name]
     try:
@@ -103,10 +110,9 @@ def _run(folder: Path, script: str, analysis: str, expected: tuple[str, ...] = (
             command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
             env=dict(os.environ, OMP_NUM_THREADS="1"))
     except FileNotFoundError:
-        raise OpenStaError("sta not found on PATH") from None
-    log = folder / "opensta_run.log"
+        raise OpenStaError(f"{what}: sta not found on PATH") from None
+    log = folder / f"{name}.log"
     log.write_text(completed.stdout + completed.stderr)
-    where = f"OpenSTA run in {folder}"
 
     if completed.returncode < 0:
         raise OpenStaError(f"{where}: sta ended by signal {-completed.returncode}; see {log}")
@@ -115,7 +121,7 @@ def _run(folder: Path, script: str, analysis: str, expected: tuple[str, ...] = (
         raise OpenStaError(f"{where}: sta exited {completed.returncode}: {tail}")
     if completed.stderr.strip():
         raise OpenStaError(f"{where}: sta wrote to stderr: {completed.stderr.strip().splitlines()[0]}")
-    return parse_output(completed.stdout, analysis, where=where, expected=expected)
+    return completed.stdout
 
 
 def parse_output(text: str, analysis: str, where: str = "OpenSTA output", expected: tuple[str, ...] = ()) -> dict:
