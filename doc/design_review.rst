@@ -796,3 +796,112 @@ the refusals of bad input.
        with the file and line.
      - Reader tests.
      - Fixed.
+
+Review of the clock plan
+------------------------
+
+A fresh reviewer read the Specification and the changed Design of
+basalt-arrival (clocks and the SDC commands, several Liberty files, SDF,
+path-based timing, path decks, the clock-tree and gcd cases) and worked cases
+with OpenSTA 3.1.0, ngspice, Icarus and ``signoff extract``. The rows below
+are those on clocks. The rest of that review (SDF, path decks,
+``write_path_spice``) waits for the work it concerns. Row H1 is a finding of
+our own on the flow's hierarchical gcd.
+
+.. list-table:: Review of the clock plan
+   :header-rows: 1
+   :widths: 5 30 8 27 14 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 18
+     - A clkbufkapwr_2 shared by rising-edge flops and, behind a
+       clkinvkapwr_8, falling-edge flops, under derates of 0.95 and 1.05.
+       Taking the late-minus-early difference at the last shared pin on the
+       launch edge misses OpenSTA's credit by about 2 ps where the two paths
+       pass that pin on opposite edges, and by the whole credit on a path
+       through a latch held open, which OpenSTA does not credit.
+     - serious
+     - OpenSTA's ``same_pin`` rule: walk both clock paths back to the last
+       shared pin; the same edge there credits that edge's difference,
+       opposite edges the smaller of the two; no credit through a latch D→Q,
+       from or to ports, or under ideal clocks. Arrivals launched under a
+       propagated clock are kept apart by launching register.
+     - ``tests/test_clock_network.py``: the rule on a made-up network with
+       unequal values in both orders, and the clock-tree case against
+       OpenSTA (55.7 ps rise to rise, 51.8 ps between edges, none through
+       the latch).
+     - Fixed.
+   * - 19
+     - A clock gate (``and2_1``) whose enable has a 1.5 ns transition merges
+       the enable's slew into the clock, so the gated flops see a clock slew
+       that a deck driving the clock alone would not.
+     - serious
+     - Graph-based clock figures carry the merged slew, as OpenSTA does, and
+       are compared with OpenSTA only. Path decks are compared with the
+       path-based mode, which re-times the clock paths with their own slews.
+     - ``test_gate_merges_enable_slew_into_the_clock`` (104.3 ps behind the
+       slow enable against 87.9 ps behind its 0.05 ns twin) and the
+       clock-tree case against OpenSTA.
+     - Graph-based part fixed. The path-based part is pending
+       (``timing:path_based``).
+   * - 23
+     - OpenSTA gives ideal clocks no pessimism credit, even with early and
+       late source latency.
+     - moderate
+     - No credit unless both clocks are propagated.
+     - ``test_ideal_clock_tree_has_no_credit`` and the clock-tree case with
+       ``ideal.sdc`` and ``latency_ideal.sdc`` against OpenSTA.
+     - Fixed.
+   * - 24
+     - OpenSTA refuses ``set_clock_latency -early`` or ``-late`` without
+       ``-source`` (its error 410).
+     - minor
+     - Network latency takes ``-min`` and ``-max``, source latency
+       ``-early`` and ``-late``; the refused form stops the run with its
+       file and line.
+     - SDC reader tests;
+       ``test_refused_clock_commands_name_file_and_line``.
+     - Fixed.
+   * - 26
+     - The figure for the move of the worst hold slack between ideal and
+       propagated clocks came from one design only, where the two gcd
+       netlists differ a great deal.
+     - minor
+     - Both designs are named with their own figures. On the fixtures, with
+       the flow's SDC with and without ``set_propagated_clock`` (our
+       ``time``, lumped wires, 2026-12-20), the worst hold slack moves
+       64.9 ps on the hierarchical gcd and 10.4 ps on the flat one, and single
+       endpoints by up to 0.33 ns on both.
+     - None needed.
+     - Fixed in Timing graph and arrival times.
+   * - 27
+     - The slew property of a register clock pin is not zero: OpenSTA reports
+       the slew propagated through the clock network even under an ideal
+       clock, whose paths use the clock transition.
+     - minor
+     - Under an ideal clock the comparison takes the clock transition of the
+       report at register clock pins; under a propagated clock it takes the
+       property, which is then the path's slew.
+     - ``tcl/opensta_paths.tcl`` with the clock-tree case under both clock
+       kinds.
+     - Fixed.
+   * - H1
+     - On the flow's hierarchical gcd OpenSTA 3.1.0 leaves out every coupling
+       capacitance whose node is a pin inside the hierarchical instance
+       ``_119_``: 43 of 504 nets are short, by 39.6 fF of 2001.4 fF, and net
+       ``_010_`` reads 1.43 fF against the SPEF's 4.31 fF. Pin slews then
+       differ from ours.
+     - moderate
+     - We keep the SPEF's totals and hold our figures to OpenSTA on a copy
+       of the SPEF with each coupling written to ground on its own net's
+       node. The departure is written under Known departures of Timing
+       graph and arrival times, as a finding for OpenSTA's maintainers.
+     - ``tests/test_coupling.py`` (the nets listed, ours equal to the SPEF,
+       the grounded copy kept whole by OpenSTA);
+       ``test_hierarchical_gcd_equals_opensta_on_grounded_couplings``.
+     - Listed as a departure of OpenSTA.

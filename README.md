@@ -2,7 +2,7 @@
 
 basalt-arrival times sky130 paths through the lpflow isolation and keep-alive cells, and holds its numbers against ngspice and OpenSTA. It is meant for people who maintain open PDKs and want to know whether STA numbers on these cells hold.
 
-The calculator, `basalt-arrival time`, reads a structural Verilog netlist, SDC and SPEF with any Liberty (the kit's or ours), builds the timing graph, runs one forward pass and traces the worst paths back, printing them as OpenSTA's `report_checks -fields {slew cap}` does. With lumped wires every arrival and slew of the case set equals OpenSTA 3.1.0's within 0.5 ps. With a SPEF it times each net by its own two-pole wire model (or the Elmore delay), and the driver and the wire see the receivers' capacitance model where the library has one. The methods are set out in Timing graph and arrival times and in Wire models.
+The calculator, `basalt-arrival time`, reads a structural Verilog netlist, SDC and SPEF with any Liberty (the kit's or ours), builds the timing graph, runs one forward pass and traces the worst paths back, printing them as OpenSTA's `report_checks -fields {slew cap}` does. With lumped wires every arrival, slew and slack of the case set equals OpenSTA 3.1.0's within 0.5 ps, the OpenROAD flow's routed gcd with its propagated clock among them. With a SPEF it times each net by its own two-pole wire model (or the Elmore delay), and the driver and the wire see the receivers' capacitance model where the library has one. The methods are set out in Timing graph and arrival times and in Wire models.
 
 The transistor-level reference characterises the cells from the netlists that `signoff extract` writes from the kit's layouts, with the kit's device models, into our own Liberty (`lib/basalt_lpflow__tt_025C_1v80.lib`). Every number in that file comes from the project's own ngspice runs. At present the library holds the five cells the specification names (`lpflow_isobufsrc_4`, `lpflow_inputiso0n_1`, `lpflow_clkbufkapwr_2`, `lpflow_clkinvkapwr_8` and `lpflow_inputisolatch_1`) at the typical corner, with their delay, constraint, power and leakage tables and the receiver model. Each cell has a Verilog view in `verilog/`, generated from the committed Liberty with a `specify` block whose paths are its arcs. Everything the specification asks for that is not built yet stands in `signoff/pending`.
 
@@ -35,6 +35,10 @@ The steps are subcommands of `basalt-arrival` (in `.venv/bin`), and `basalt-arri
 `characterise` must be given every cell of the corner's library. A run on fewer cells refuses to write over a library that holds more, and names the cells it would drop, so to build a subset give another `--out` or remove the old file first. After a change that moves the tables, `make update-lib` copies the fresh build over the committed library, which sign-off's `rebuilt` check compares with every new build, and writes the Verilog views again from it (`scripts/verilog_views.py`, which takes every delay and limit from the table entry nearest 50 ps and 5 fF). When a grid changes, `make unseen-points` draws the unseen points again from the committed library. `scripts/bench_characterise.py` prints the wall time of a characterisation from an empty and from a full cache.
 
 CI maps a small design (`tests/cases/mapping/design.v`: AND, inverter and buffer logic and one latch) with the fresh Liberty, through `read_liberty -lib`, `synth`, `dfflibmap` and `abc -liberty` (`tcl/yosys_map.tcl`), and `python -m basalt_arrival.reference.mapping` fails unless the mapped netlist holds only our cells, with the latch mapped to `lpflow_inputisolatch_1`.
+
+The SDC commands understood are `create_clock`, `set_propagated_clock`, `set_clock_latency` (on clocks; `-source` with `-early` and `-late`, network latency with `-min` and `-max`), `set_clock_uncertainty` (on clocks, and between clocks with `-from`, `-to`, `-rise_from`, `-fall_from`, `-rise_to` and `-fall_to`), `set_clock_transition`, `set_input_delay`, `set_output_delay`, `set_input_transition`, `set_driving_cell`, `set_load`, `set_timing_derate` (design-wide), `set_case_analysis`, `set_units` and `current_design`, with the finders `get_ports`, `get_pins`, `get_cells`, `get_nets`, `get_clocks`, `all_inputs`, `all_outputs` and `all_clocks`. Any other command, and latency or uncertainty on ports and pins, stops the run with its file and line. The path exceptions and `create_generated_clock` stand on the pending list.
+
+`scripts/flow_gcd.sh` routes the OpenROAD flow's sky130hd gcd on this machine, hierarchical as the flow stands and flat, and copies each routed netlist, SPEF and SDC into `tests/fixtures/` (about 4 minutes for both on 8 cores; CI does not run it).
 
 `make lesson` times the hook netlist of the lesson "The timing graph: arrival times and slew" and prints our figures beside the lesson's and OpenSTA's (`scripts/lesson_case.py`, whose output is committed as `doc/reports/timing_lesson.md`). `scripts/generate_design.py` writes a random design of hd and lpflow cells with flops and a SPEF, and `scripts/bench_time.py` times `time` against OpenSTA on generated designs of 1,000 and 10,000 instances. `scripts/bench_wire.py` times `time --wire-model two-pole` against `lumped` and against OpenSTA's `dmp_ceff_two_pole` on a generated design of 10,000 instances.
 
@@ -86,12 +90,12 @@ Every Python package this part uses is served by PyPI here, so no substitute was
 | `src/basalt_arrival/characterise/` | cell set-up, grids and refinement, max capacitance, pin capacitance, library assembly, unseen-point gate |
 | `src/basalt_arrival/design/` | Verilog, SDC and SPEF readers, SPEF writer |
 | `src/basalt_arrival/timing/` | timing graph, delay and arrival passes, latch rules, paths, reports |
-| `src/basalt_arrival/reference/` | OpenSTA runs and the path comparison |
-| `tcl/` | the OpenSTA script that reads paths at six decimals |
+| `src/basalt_arrival/reference/` | OpenSTA runs, the path comparison, the SPEF copy with couplings grounded |
+| `tcl/` | the OpenSTA scripts that read paths at six decimals and nets' wire capacitance |
 | `decks/` | SPICE deck templates |
 | `lib/` | committed Liberty, rebuilt and compared by sign-off |
 | `signoff/` | sign-off configuration, the locked limits copy, the pending list |
-| `tests/` | unit tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted patches |
+| `tests/` | unit tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` the flow's routed gcd, `tests/faults/` the planted patches |
 | `doc/` | method notes, the design review table, reports |
 
 Bulk output goes to `build/` and is never committed. The project's own design is set out in Design of basalt-arrival, the characterisation method in Characterisation and the calculator in Timing graph and arrival times.

@@ -79,6 +79,8 @@ The pass runs twice. The first computes, for each analysis, every driver's load 
 
 The latch follows OpenSTA 3.1.0 as measured on the kit's tt tables. Held open by `set_case_analysis 1` on SLEEP_B, D→Q passes in max analysis only and min finds no path. Held closed, nothing passes. With a clock on SLEEP_B, Q launches from the enable in both analyses, and D gets a set-up check against the opening edge and a hold check against the closing edge. A D that arrives after the opening edge borrows time up to the pulse width less the set-up time, and in max analysis Q is then also launched from D with the time the latch gives it. A D past the maximum borrow gives a negative slack at the latch. Any other SLEEP_B cuts the path, and the report says so. The slew at Q always comes from the enable arc at the enable's slew, which is the held port's transition under case analysis, and never from D→Q. A path-based mode, which re-times one traced path with only its own slews as a path deck does, is not built (`timing:path_based`).
 
+Clocks are ideal unless `set_propagated_clock` names them or their source port. An ideal clock reaches each register clock pin at its edge plus its source and network latency, with the slew of `set_clock_transition`. A propagated clock is timed from its source through the clock network with the same arcs, wire models and derates as data, late and early, so each register clock pin has its own arrival and slew, and a clock gate merges its enable's slew into the clock. The launching clock is late and the capturing clock early in set-up checks, the other way round in hold checks, and `set_clock_uncertainty` comes off the set-up and onto the hold required time. Where the two clock paths share pins, the late-minus-early difference at the last shared pin is given back by OpenSTA 3.1.0's `same_pin` rule: that edge's difference where both pass the pin on the same edge, the smaller of the two where they differ, none for ideal clocks, ports or a path through a latch D→Q. Arrivals launched under a propagated clock are kept apart by launching register for this. The flow's flat gcd equals OpenSTA with its propagated clock, and the hierarchical one equals it once its couplings are written to ground, because OpenSTA 3.1.0 drops those at pins inside hierarchical instances (Timing graph and arrival times, section The flow's gcd). The path exceptions and generated clocks stop the run (`timing:path_exceptions`).
+
 With a SPEF, nets are timed by the two-pole wire model unless `--wire-model` says otherwise. `lumped` gives OpenSTA's `lumped_cap`: the driver sees the net's total capacitance and the loads see its slew with no wire delay. With `elmore` or `two-pole` each load gets its own wire delay and slew, and the driver's arcs are looked up with the receivers at their receiver model (Wire models). Every lookup off a table's grid, above `max_capacitance` or above `max_transition` is printed by pin after the paths, and so is every load whose two-pole fit fell back to fewer moments.
 
 ## Wire models
