@@ -63,6 +63,8 @@ CLOCKINGS = {
                       "set_clock_latency -max 0.3 [all_clocks]",
                       "set_clock_uncertainty 0.01 [all_clocks]"],
 }
+# the latch's window is not moved by uncertainty yet: 30 ps of set-up uncertainty missed at lat's l2/D
+UNCERTAINTY_ONLY = ["set_clock_uncertainty -setup 0.03 [all_clocks]"]
 # a clocked latch under either is refused (timing:clock_forms)
 CLOCKED_LATCHES = ("lat", "lat2", "lat3")
 
@@ -88,5 +90,15 @@ def test_review_case_under_clock_latency_equals_opensta(tmp_path, name, clocking
 def test_clocked_latch_under_clock_latency_is_refused(tmp_path, name, clocking):
     liberties, verilog, top, sdc, spef = clocked(tmp_path, name, clocking)
     design = load_design(liberties, verilog, top, sdc, spef, "lumped")
-    with pytest.raises(TimingError, match="clocked latch under a propagated clock or clock latency"):
+    with pytest.raises(TimingError, match="clocked latch under a propagated clock, clock latency or uncertainty"):
+        analyse(design, "max")
+
+
+@pytest.mark.parametrize("name", CLOCKED_LATCHES)
+def test_clocked_latch_under_uncertainty_is_refused(tmp_path, name):
+    liberties, verilog, top, sdc, spef = files(name)
+    changed = tmp_path / f"{name}.sdc"
+    changed.write_text(sdc.read_text() + "\n" + "\n".join(UNCERTAINTY_ONLY) + "\n")
+    design = load_design(liberties, verilog, top, changed, spef, "lumped")
+    with pytest.raises(TimingError, match="clocked latch under a propagated clock, clock latency or uncertainty"):
         analyse(design, "max")

@@ -69,16 +69,18 @@ class ClockNetwork:
 
         # latch windows are timed at the ideal clock edge
         graph = self.graph
-        for instance in sorted(graph.clocked_latches):
-            enable_pins = [pin for pin in range(len(graph.names))
-                           if graph.instance[pin] == instance and pin in self.delays.clock_pins]
-            for pin in enable_pins:
-                for reach in graph.clocks.get(pin, []):
-                    clock = self.clocks[reach.clock]
-                    if reach.clock in self.propagated or clock.source_latency or clock.network_latency:
-                        raise TimingError(
-                            f"latch {instance}: a clocked latch under a propagated clock or clock latency "
-                            f"({reach.clock}) is not supported")
+        between = {clock for key in self.constraints.clock_uncertainties for clock in (key[0], key[2])}
+        for pin in sorted(self.delays.clock_pins):
+            instance = graph.instance[pin]
+            if instance not in graph.clocked_latches:
+                continue
+            for reach in graph.clocks.get(pin, []):
+                clock = self.clocks[reach.clock]
+                if (reach.clock in self.propagated or clock.source_latency or clock.network_latency
+                        or clock.uncertainty or reach.clock in between):
+                    raise TimingError(
+                        f"latch {instance}: a clocked latch under a propagated clock, clock latency or "
+                        f"uncertainty ({reach.clock}) is not supported")
 
     def is_propagated(self, clock: str) -> bool:
         return clock in self.propagated

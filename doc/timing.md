@@ -45,7 +45,7 @@ Where the launch and capture clock paths share pins, part of the late-minus-earl
 
 The clock-tree case (`tests/cases/clock_tree`) shows each rule against OpenSTA. Its shared `lpflow_clkbufkapwr_2` output has a late-minus-early spread of 55.7 ps rising and 51.8 ps falling under derates of 1.05 and 0.95 and 30 ps of source latency spread. A path between two rising-edge flops on it gets 55.7 ps back, a path from a rising-edge flop to one behind the `lpflow_clkinvkapwr_8` gets 51.8 ps, and a path through the isolation latch held open gets none. An `and2_1` clock gate whose enable has a 1.5 ns transition puts 104.3 ps at its flops' clock pins, where its twin with a 0.05 ns enable puts 87.9 ps.
 
-Forms we refuse, with file and line: latency and uncertainty on ports and pins, `set_propagated_clock` on a pin inside the clock network, and a clocked latch under a propagated clock or clock latency, whose opening edge we still take at the ideal edge (pending row `timing:clock_forms`).
+Forms we refuse, with file and line: latency and uncertainty on ports and pins, `set_propagated_clock` on a pin inside the clock network, and a clocked latch under a propagated clock, clock latency or uncertainty, whose opening edge we still take at the ideal edge (pending row `timing:clock_forms`).
 
 ## Through a pin
 
