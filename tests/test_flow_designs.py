@@ -1,11 +1,13 @@
 """The OpenROAD flow's routed gcd, timed with its SDC as written and held to OpenSTA."""
 
 import functools
+import json
 import os
 from pathlib import Path
 
 import pytest
 
+from basalt_arrival import cli
 from basalt_arrival.reference.compare import compare_timing, format_mismatches
 from basalt_arrival.reference.coupling import ground_couplings
 from basalt_arrival.reference.opensta import run_opensta
@@ -73,3 +75,14 @@ def test_hierarchical_gcd_departs_from_opensta_on_its_own_spef(analysis):
     theirs = run_opensta(KIT, verilog, "gcd", sdc, spef=spef, analysis=analysis, paths=ALL)
     mismatches = compare_timing(ours.json(), theirs, BOUND, ("basalt-arrival", "OpenSTA"))
     assert mismatches, "OpenSTA now keeps the couplings inside _119_; the departure note is out of date"
+
+
+@pytest.mark.parametrize("kind", ["flat", "hier"])
+def test_time_command_runs_on_the_flows_files_as_written(tmp_path, capsys, kind):
+    verilog, sdc, spef = _files(kind)
+    output = tmp_path / "gcd.json"
+    status = cli.main(["time", "--liberty", str(KIT), "--verilog", str(verilog), "--top", "gcd", "--sdc", str(sdc),
+                       "--spef", str(spef), "--paths", str(ALL), "--json", str(output)])
+    assert status == 0
+    assert len(json.loads(output.read_text())["checks"]) == 85
+    assert "clock network delay (propagated)" in capsys.readouterr().out
