@@ -38,7 +38,7 @@ CI maps a small design (`tests/cases/mapping/design.v`: AND, inverter and buffer
 
 The SDC commands understood are `create_clock`, `set_propagated_clock`, `set_clock_latency` (on clocks; `-source` with `-early` and `-late`, network latency with `-min` and `-max`), `set_clock_uncertainty` (on clocks, and between clocks with `-from`, `-to`, `-rise_from`, `-fall_from`, `-rise_to` and `-fall_to`), `set_clock_transition`, `set_input_delay`, `set_output_delay`, `set_input_transition`, `set_driving_cell`, `set_load`, `set_timing_derate` (design-wide), `set_case_analysis`, `set_units` and `current_design`, with the finders `get_ports`, `get_pins`, `get_cells`, `get_nets`, `get_clocks`, `all_inputs`, `all_outputs` and `all_clocks`. Any other command, and latency or uncertainty on ports and pins, stops the run with its file and line. The path exceptions and `create_generated_clock` stand on the pending list.
 
-`scripts/flow_gcd.sh` routes the OpenROAD flow's sky130hd gcd on this machine, hierarchical as the flow stands and flat, and copies each routed netlist, SPEF and SDC into `tests/fixtures/` (about 4 minutes for both on 8 cores; CI does not run it).
+`scripts/flow_gcd.sh` routes the OpenROAD flow's sky130hd gcd on this machine, hierarchical as the flow stands and flat, and copies each routed netlist, SPEF and SDC into `tests/fixtures/` (about 4.5 minutes for the two, run side by side with `NUM_CORES=3` each on 2026-12-20; CI does not run it).
 
 `make lesson` times the hook netlist of the lesson "The timing graph: arrival times and slew" and prints our figures beside the lesson's and OpenSTA's (`scripts/lesson_case.py`, whose output is committed as `doc/reports/timing_lesson.md`). `scripts/generate_design.py` writes a random design of hd and lpflow cells with flops and a SPEF, and `scripts/bench_time.py` times `time` against OpenSTA on generated designs of 1,000 and 10,000 instances. `scripts/bench_wire.py` times `time --wire-model two-pole` against `lumped` and against OpenSTA's `dmp_ceff_two_pole` on a generated design of 10,000 instances.
 

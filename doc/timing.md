@@ -45,7 +45,7 @@ Where the launch and capture clock paths share pins, part of the late-minus-earl
 
 The clock-tree case (`tests/cases/clock_tree`) shows each rule against OpenSTA. Its shared `lpflow_clkbufkapwr_2` output has a late-minus-early spread of 55.7 ps rising and 51.8 ps falling under derates of 1.05 and 0.95 and 30 ps of source latency spread. A path between two rising-edge flops on it gets 55.7 ps back, a path from a rising-edge flop to one behind the `lpflow_clkinvkapwr_8` gets 51.8 ps, and a path through the isolation latch held open gets none. An `and2_1` clock gate whose enable has a 1.5 ns transition puts 104.3 ps at its flops' clock pins, where its twin with a 0.05 ns enable puts 87.9 ps.
 
-Forms we refuse, with file and line: latency and uncertainty on ports and pins, `set_propagated_clock` on a pin inside the clock network, and a clocked latch under a propagated clock, clock latency or uncertainty, whose opening edge we still take at the ideal edge (pending row `timing:clock_forms`).
+We refuse latency and uncertainty on ports and pins and `set_propagated_clock` on a pin inside the clock network, each with its file and line, and a clocked latch under a propagated clock, clock latency or uncertainty, named by its instance, because we still take its opening edge at the ideal edge (pending row `timing:clock_forms`).
 
 ## Through a pin
 
@@ -77,7 +77,7 @@ Every table read outside its grid, every slew above the pin's `max_transition` a
 
 `reference/opensta.py` runs `tcl/opensta_paths.tcl` in OpenSTA on the same files and returns the same JSON. OpenSTA's own JSON carries four significant digits, so arrivals are read from the points of `find_timing_paths` through `get_property` at six decimals, after `report_wns`, because arrival properties read before timing is updated crash OpenSTA 3.1.0. A pin's arrival property is the worst over every tag, an unclocked input's arrival included, so it is never used as a path figure. Slews come from pin properties, except at the clock pins of sequential cells under an ideal clock, whose path uses the clock transition of `report_checks -digits 6` rather than the property. Ports of hierarchical instances are not timing pins and are left out. A path that starts at a register begins, in both tools' JSON, at the register's output. The comparison holds every arrival and slew of each path and every endpoint's slack within 0.5 ps.
 
-`tests/test_timing_cases.py` times each case with both tools, in both analyses, and fails when any arrival or slew on a reported path differs by more than 0.5 ps, when a point or check is on one side only, or when the startpoints differ. The cases are the lesson's hook netlists (inv_1 and inv_4 driving 1, 32 and 64 sink flops) and its two-flop path, the slew-merge sweep from 1 to 64 loads and its late-SLEEP variant, the latch under its three SDC files and one where it borrows, driving cells with derates, and a generated design of 60 hd and lpflow cells with flops, ports with and without input delay, and a SPEF. `tests/test_review_cases.py` does the same for the eighteen cases of the design review's timing section (clock as data, clock gating, constants, three-state cells, reset flops, latches, inverted clocks, two clocks, derates), and again for fifteen of them with the clock propagated and source latency added, and with ideal source and network latency and uncertainty (the three clocked-latch cases are refused there), and both files compare the text report line for line on their cases. `tests/test_clock_network.py` holds the clock-tree case under four SDC files (propagated and ideal, each with latency and uncertainty, one pair by edge and between edges), and `tests/test_flow_designs.py` the flow's routed gcd (next section). Their text reports are compared path by path, a number allowed one in its last printed digit, because OpenSTA's single-precision figures fall the other side of a rounding boundary now and then. The planted fault `tests/faults/fastest_slew_at_merge.patch` keeps the fastest slew at a merge in max analysis, and the slew-merge tests fail on it.
+`tests/test_timing_cases.py` times each case with both tools, in both analyses, and fails when any arrival or slew on a reported path differs by more than 0.5 ps, when a point or check is on one side only, or when the startpoints differ. The cases are the lesson's hook netlists (inv_1 and inv_4 driving 1, 32 and 64 sink flops) and its two-flop path, the slew-merge sweep from 1 to 64 loads and its late-SLEEP variant, the latch under its three SDC files and one where it borrows, driving cells with derates, and a generated design of 60 hd and lpflow cells with flops, ports with and without input delay, and a SPEF. `tests/test_review_cases.py` does the same for the eighteen cases of the design review's timing section (clock as data, clock gating, constants, three-state cells, reset flops, latches, inverted clocks, two clocks, derates), and again for fifteen of them with the clock propagated and source latency added, and with ideal source and network latency and uncertainty (the three clocked-latch cases are refused there), and both files compare the text report line for line on their cases. `tests/test_clock_network.py` holds the clock-tree case under four SDC files (propagated and ideal, each with latency and uncertainty, one pair by edge and between edges), and `tests/test_flow_designs.py` the flow's routed gcd (next section). Their text reports are compared path by path, a number allowed one in its last printed digit, because OpenSTA's single-precision figures fall the other side of a rounding boundary now and then. The planted fault `tests/faults/fastest_slew_at_merge.patch` keeps the fastest slew at a merge in max analysis, and the slew-merge tests fail on it. `tests/faults/launch_edge_credit.patch` credits the launch edge's difference at the last shared pin whatever edge the capture path passes it on, and the clock-tree case against OpenSTA fails on it.
 
 ## The flow's gcd
 
