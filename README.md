@@ -61,7 +61,7 @@ Everything a run writes goes to `build/`, apart from the virtual environment.
 | `build/random_trees/` | `scripts/random_trees.py` | the random trees' SPEF and the wire command's JSON |
 | `build/cache/liberty/` | `time` | each Liberty file read, pickled under the hash of the file and of the reader, about 7 MB for the kit's tt file; an entry from an older reader is not reused and can be deleted |
 
-`--out` moves the Liberty and `--work` the summary and the run folders. `$BASALT_RUN` moves the run folders when `--work` is not given, and `$BASALT_CACHE` moves the cache. On this 8-core machine `scripts/bench_characterise.py` characterised the five cells at tt, constraints and power included, in 284 s from an empty cache and 12.9 s from a full one (2026-12-20, commit 0bbf493), against targets of 2 minutes and 10 s. The latch's constraint bisections take about 11 minutes of CPU, in rounds that each wait for their slowest deck, and the full-cache time is mostly rendering and hashing about a thousand decks. On 2026-12-20 a clean clone held to 2 cores (`taskset -c 0,1`) ran the steps of `make test` in 1642 s at commit f1571a1: pytest 246 s (the timing cases run OpenSTA about a hundred times and parse the kit's Liberty once), characterisation of the five cells 1037 s from an empty cache, `signoff run` 85 s, the 80 stage decks 211 s and the random trees 39 s. The characterisation stays under a third of CI's 60 minutes on 2 cores, so CI builds the whole library rather than a sample. In that run the stage gate failed on a limit that the new tables had moved, and the limits were written again from it (Wire models). A run stopped with Ctrl-C kills its ngspice processes, writes nothing and exits with 130.
+`--out` moves the Liberty and `--work` the summary and the run folders. `$BASALT_RUN` moves the run folders when `--work` is not given, and `$BASALT_CACHE` moves the cache. On this 8-core machine `scripts/bench_characterise.py` characterised the five cells at tt, constraints and power included, in 284 s from an empty cache and 12.9 s from a full one (2026-12-20, commit 0bbf493), against targets of 2 minutes and 10 s. The latch's constraint bisections take about 11 minutes of CPU, in rounds that each wait for their slowest deck, and the full-cache time is mostly rendering and hashing about a thousand decks. On 2026-12-20 a clean clone held to 2 cores (`taskset -c 0,1`) ran the steps of `make test` in 1821 s at commit 0358e05: pytest 421 s (the timing cases run OpenSTA a few hundred times, the flow's gcd among them, and parse the kit's Liberty once), characterisation of the five cells 1000 s from an empty cache, `signoff run` 93 s, the 80 stage decks 232 s and the random trees 49 s. The characterisation stays under a third of CI's 60 minutes on 2 cores, so CI builds the whole library rather than a sample. In an earlier such run (commit f1571a1) the stage gate failed on a limit that the new tables had moved, and the limits were written again from it (Wire models). A run stopped with Ctrl-C kills its ngspice processes, writes nothing and exits with 130.
 
 ## Sign-off
 
