@@ -1,18 +1,10 @@
 # Net and cell arc delays under one delay calculator for basalt_arrival.reference.dcalc, which sets the array basalt
 
-proc basalt_emit {args} {
-  puts [linsert $args 0 basalt]
-}
+source [file join [file dirname [file normalize [info script]]] opensta_common.tcl]
 
 proc basalt_design {} {
   global basalt
-  foreach liberty $basalt(liberties) {
-    read_liberty $liberty
-  }
-  foreach verilog $basalt(verilog) {
-    read_verilog $verilog
-  }
-  link_design $basalt(top)
+  basalt_link
   # before read_spef, so that the parasitics are reduced for this calculator
   set_delay_calculator $basalt(calculator)
   read_spef $basalt(spef)
@@ -148,10 +140,4 @@ proc basalt_run {} {
   basalt_arcs $pins
 }
 
-if {[catch basalt_run message]} {
-  puts "basalt failed [list $message]"
-  flush stdout
-  exit 1
-}
-puts "basalt done"
-flush stdout
+basalt_main

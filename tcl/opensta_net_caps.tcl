@@ -1,18 +1,10 @@
 # Wire capacitance of every net for basalt_arrival.reference.coupling, which sets the array basalt first
 
-proc basalt_emit {args} {
-  puts [linsert $args 0 basalt]
-}
+source [file join [file dirname [file normalize [info script]]] opensta_common.tcl]
 
 proc basalt_design {} {
   global basalt
-  foreach liberty $basalt(liberties) {
-    read_liberty $liberty
-  }
-  foreach verilog $basalt(verilog) {
-    read_verilog $verilog
-  }
-  link_design $basalt(top)
+  basalt_link
   read_spef $basalt(spef)
 }
 
@@ -72,10 +64,4 @@ proc basalt_run {} {
   basalt_pins
 }
 
-if {[catch basalt_run message]} {
-  puts "basalt failed [list $message]"
-  flush stdout
-  exit 1
-}
-puts "basalt done"
-flush stdout
+basalt_main

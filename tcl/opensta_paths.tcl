@@ -1,8 +1,6 @@
 # One path selection timed for basalt_arrival.reference.opensta, which sets the array basalt first
 
-proc basalt_emit {args} {
-  puts [linsert $args 0 basalt]
-}
+source [file join [file dirname [file normalize [info script]]] opensta_common.tcl]
 
 proc basalt_selection {} {
   global basalt
@@ -22,13 +20,7 @@ proc basalt_selection {} {
 
 proc basalt_design {} {
   global basalt
-  foreach liberty $basalt(liberties) {
-    read_liberty $liberty
-  }
-  foreach verilog $basalt(verilog) {
-    read_verilog $verilog
-  }
-  link_design $basalt(top)
+  basalt_link
   if {$basalt(spef) ne ""} {
     set_delay_calculator lumped_cap
     read_spef $basalt(spef)
@@ -112,10 +104,4 @@ proc basalt_run {} {
   basalt_pins $basalt(analysis)
 }
 
-if {[catch basalt_run message]} {
-  puts "basalt failed [list $message]"
-  flush stdout
-  exit 1
-}
-puts "basalt done"
-flush stdout
+basalt_main

@@ -14,7 +14,7 @@ from ..liberty.writer import Group, quoted_list
 from ..spice.deck import render, spice_number
 from ..spice.runner import Deck, run_all
 from . import grid, unseen
-from .unseen import UnseenError, worst_of
+from .unseen import UnseenError, load_results, worst_of
 from .decks import T0, DeckContext, ramp_of
 
 SETUP, HOLD, PULSE = "setup_falling", "hold_falling", "min_pulse_width"
@@ -579,17 +579,12 @@ def constraint_templates(library: Group, result: ConstraintResult) -> dict[str, 
         if index not in by_grid:
             name = f"basalt_constraint_{len(sweep.related)}x{len(sweep.constrained)}_{len(by_grid)}"
             by_grid[index] = name
-            template = library.group("lu_table_template", name)
-            template.attribute("variable_1", VARIABLES[0])
-            template.attribute("variable_2", VARIABLES[1])
-            template.complex("index_1", quoted_list(np.asarray(sweep.related) / TIME))
-            template.complex("index_2", quoted_list(np.asarray(sweep.constrained) / TIME))
+            library.template("lu_table_template", name, [(VARIABLES[0], sweep.related, TIME),
+                                                         (VARIABLES[1], sweep.constrained, TIME)])
         names[sweep.name] = by_grid[index]
     pulse = result.pulse
     name = f"basalt_pulse_{len(pulse.slews)}"
-    template = library.group("lu_table_template", name)
-    template.attribute("variable_1", VARIABLES[0])
-    template.complex("index_1", quoted_list(np.asarray(pulse.slews) / TIME))
+    library.template("lu_table_template", name, [(VARIABLES[0], pulse.slews, TIME)])
     names[pulse.name] = name
     return names
 
@@ -739,15 +734,7 @@ def judge_unseen(library_path: Path, points_path: Path, results_path: Path) -> l
     from ..liberty.reader import read_liberty
 
     points = load_points(points_path)
-    results_path = Path(results_path)
-    if not results_path.is_file():
-        raise UnseenError(f"constraint unseen results missing: {results_path}")
-    try:
-        results = json.loads(results_path.read_text())
-    except ValueError as error:
-        raise UnseenError(f"garbled constraint unseen results {results_path}: {error}") from None
-    if not isinstance(results, dict):
-        raise UnseenError(f"garbled constraint unseen results {results_path}: not a table of cells")
+    results = load_results(results_path, "constraint unseen results")
     library = read_liberty(library_path)
 
     worst = []

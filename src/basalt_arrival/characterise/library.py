@@ -1,10 +1,8 @@
 import re
 
-import numpy as np
-
 from ..config import CELL_LIBRARY, Corner, kit_path
 from ..errors import KitError
-from ..liberty.writer import Group, quoted_list
+from ..liberty.writer import Group
 from .cells import GROUND_PINS
 from .constraint import constraint_templates, write_constraints
 from .power import power_templates, write_power
@@ -74,11 +72,8 @@ def build_library(corner: Corner, results: list[CellResult], command: str) -> st
             if grid not in templates:
                 name = f"basalt_delay_{len(tables.slews)}x{len(tables.loads)}_{len(templates)}"
                 templates[grid] = name
-                template = library.group("lu_table_template", name)
-                template.attribute("variable_1", "input_net_transition")
-                template.attribute("variable_2", "total_output_net_capacitance")
-                template.complex("index_1", quoted_list(np.asarray(tables.slews) / TIME))
-                template.complex("index_2", quoted_list(np.asarray(tables.loads) / CAP))
+                library.template("lu_table_template", name, [("input_net_transition", tables.slews, TIME),
+                                                             ("total_output_net_capacitance", tables.loads, CAP)])
 
     # receiver capacitance over input slew and the receiver's own load, for every arc that has it measured
     receivers = {}
@@ -91,11 +86,8 @@ def build_library(corner: Corner, results: list[CellResult], command: str) -> st
             if grid not in receivers:
                 name = f"basalt_receiver_{len(grid[0])}x{len(grid[1])}_{len(receivers)}"
                 receivers[grid] = name
-                template = library.group("lu_table_template", name)
-                template.attribute("variable_1", "input_net_transition")
-                template.attribute("variable_2", "total_output_net_capacitance")
-                template.complex("index_1", quoted_list(np.asarray(grid[0]) / TIME))
-                template.complex("index_2", quoted_list(np.asarray(grid[1]) / CAP))
+                library.template("lu_table_template", name, [("input_net_transition", grid[0], TIME),
+                                                             ("total_output_net_capacitance", grid[1], CAP)])
 
     power = power_templates(library, [result.power for result in results if result.power is not None])
     constraints = {result.spec.name: constraint_templates(library, result.constraints)

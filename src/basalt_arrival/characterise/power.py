@@ -645,12 +645,7 @@ def power_templates(library: Group, results) -> dict:
             shape = "x".join(str(len(axis)) for axis in key)
             name = f"basalt_power_{shape}_{len(templates)}"
             templates[key] = name
-            template = library.group("power_lut_template", name)
-            axes = list(zip(TEMPLATE_VARIABLES, key, (TIME, CAP)))
-            for number, (variable, _, _) in enumerate(axes, start=1):
-                template.attribute(f"variable_{number}", variable)
-            for number, (_, axis, scale) in enumerate(axes, start=1):
-                template.complex(f"index_{number}", quoted_list(np.asarray(axis) / scale))
+            library.template("power_lut_template", name, list(zip(TEMPLATE_VARIABLES, key, (TIME, CAP))))
     return templates
 
 

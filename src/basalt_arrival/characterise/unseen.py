@@ -129,6 +129,20 @@ def load_points(path: Path) -> dict[str, dict[str, list[tuple[float, float]]]]:
     return points
 
 
+def load_results(path: Path, what: str) -> dict:
+    """Simulated figures by cell, as the run wrote them; a missing or garbled file raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise UnseenError(f"{what} missing: {path}")
+    try:
+        results = json.loads(path.read_text())
+    except ValueError as error:
+        raise UnseenError(f"garbled {what} {path}: {error}") from None
+    if not isinstance(results, dict):
+        raise UnseenError(f"garbled {what} {path}: not a table of cells")
+    return results
+
+
 def worst_of(rows: list[grid.AgainstSimulation], source: Path | str = "unseen points") -> grid.AgainstSimulation:
     if not rows:
         raise UnseenError(f"{source}: no unseen points to judge")
@@ -143,15 +157,7 @@ def judge(library_path: Path, points_path: Path, results_path: Path) -> list[Tab
     """
     library = read_liberty(library_path)
     points = load_points(points_path)
-    results_path = Path(results_path)
-    if not results_path.is_file():
-        raise UnseenError(f"unseen results missing: {results_path}")
-    try:
-        results = json.loads(results_path.read_text())
-    except ValueError as error:
-        raise UnseenError(f"garbled unseen results {results_path}: {error}") from None
-    if not isinstance(results, dict):
-        raise UnseenError(f"garbled unseen results {results_path}: not a table of cells")
+    results = load_results(results_path, "unseen results")
 
     worst, judged = [], set()
     for cell_name in sorted(library.cells):

@@ -43,6 +43,15 @@ class Group:
         self.items.append(child)
         return child
 
+    def template(self, kind: str, name: str, axes) -> "Group":
+        """A table template; axes are (variable, index in SI units, unit) in order."""
+        template = self.group(kind, name)
+        for number, (variable, _, _) in enumerate(axes, start=1):
+            template.attribute(f"variable_{number}", variable)
+        for number, (_, index, unit) in enumerate(axes, start=1):
+            template.complex(f"index_{number}", quoted_list(np.asarray(index) / unit))
+        return template
+
     def table(self, kind: str, template: str, index_1, index_2, values, scale: float):
         table = self.group(kind, template)
         table.complex("index_1", quoted_list(np.asarray(index_1) / scale[0]))

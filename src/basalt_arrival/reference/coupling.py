@@ -5,7 +5,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import tempfile
 import tkinter
 from collections.abc import Iterable
 from dataclasses import dataclass, field
@@ -15,7 +14,9 @@ from ..config import ROOT
 from ..design.netlist import Netlist
 from ..design.spef import NAME_REFERENCE, NUMBER, UNITS, SpefSyntax
 from ..errors import DesignError
-from .opensta import MESSAGE_LINE, OpenStaError, _paths, _scale, _tcl_word, failure_message, run_sta
+from .opensta import (
+    MESSAGE_LINE, OpenStaError, _paths, _scale, failure_message, in_work_dir, run_sta, split_record, sta_script,
+)
 
 SCRIPT = ROOT / "tcl" / "opensta_net_caps.tcl"
 HEADER = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW", "*DIVIDER",
@@ -374,20 +375,8 @@ def run_net_capacitances(liberties, verilog, top: str, spef, work_dir=None) -> O
     """
     settings = {"liberties": _paths(liberties, "Liberty"), "verilog": _paths(verilog, "Verilog"),
                 "top": [top], "spef": _paths([spef], "SPEF")}
-    lines = []
-    for key, values in settings.items():
-        words = " ".join(_tcl_word(str(value)) for value in values)
-        lines.append(f"set basalt({key}) [list {words}]" if key in ("liberties", "verilog")
-                     else f"set basalt({key}) {words}")
-    lines.append(f"source {_tcl_word(str(SCRIPT))}")
-    script = "\n".join(lines) + "\n"
-
-    if work_dir is None:
-        with tempfile.TemporaryDirectory(prefix="basalt-net-caps-") as folder:
-            return _run(Path(folder), script)
-    folder = Path(work_dir)
-    folder.mkdir(parents=True, exist_ok=True)
-    return _run(folder, script)
+    script = sta_script(settings, ("liberties", "verilog"), SCRIPT)
+    return in_work_dir(work_dir, "basalt-net-caps-", lambda folder: _run(folder, script))
 
 
 def _run(folder: Path, script: str) -> OpenStaNets:
@@ -410,16 +399,8 @@ def parse_output(text: str, where: str = "OpenSTA output") -> OpenStaNets:
             continue
         if done or not line.startswith("basalt "):
             raise OpenStaError(f"{where}, output line {number}: unexpected line {line!r}")
-        try:
-            fields = tcl.splitlist(line)
-        except tkinter.TclError as error:
-            raise OpenStaError(f"{where}, output line {number}: unreadable record {line!r} ({error})") from None
-        kind = fields[1] if len(fields) > 1 else ""
-        if kind not in RECORD_FIELDS:
-            raise OpenStaError(f"{where}, output line {number}: unknown record {line!r}")
-        if len(fields) - 2 != RECORD_FIELDS[kind]:
-            raise OpenStaError(f"{where}, output line {number}: {kind} record with {len(fields) - 2} fields")
-        records[kind].append((number, fields[2:]))
+        kind, fields = split_record(tcl, line, number, where, RECORD_FIELDS)
+        records[kind].append((number, fields))
     if not done:
         raise OpenStaError(f"{where}: output ends before the run finished")
     if len(records["units"]) != 1:

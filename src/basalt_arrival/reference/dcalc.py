@@ -4,14 +4,15 @@ import json
 import math
 import re
 import sys
-import tempfile
 import time
 import tkinter
 from collections.abc import Iterable
 from pathlib import Path
 
 from ..config import ROOT
-from .opensta import MESSAGE_LINE, OpenStaError, _paths, _scale, _tcl_word, failure_message, run_sta
+from .opensta import (
+    MESSAGE_LINE, OpenStaError, _paths, _scale, failure_message, in_work_dir, run_sta, split_record, sta_script,
+)
 
 SCRIPT = ROOT / "tcl" / "opensta_dcalc.tcl"
 CALCULATORS = ("lumped_cap", "dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi")
@@ -72,22 +73,9 @@ def run_dcalc(liberties, verilog, top: str, sdc, spef, calculator: str, work_dir
         "spef": _paths([spef], "SPEF"),
         "calculator": [calculator],
     }
-    lines = []
-    for key, values in settings.items():
-        words = " ".join(_tcl_word(str(value)) for value in values)
-        if key in ("liberties", "verilog"):
-            lines.append(f"set basalt({key}) [list {words}]")
-        else:
-            lines.append(f"set basalt({key}) {words}")
-    lines.append(f"source {_tcl_word(str(SCRIPT))}")
-    script = "\n".join(lines) + "\n"
-
-    if work_dir is None:
-        with tempfile.TemporaryDirectory(prefix=f"basalt-dcalc-{calculator}-") as folder:
-            return _run(Path(folder), script, calculator, expected)
-    folder = Path(work_dir)
-    folder.mkdir(parents=True, exist_ok=True)
-    return _run(folder, script, calculator, expected)
+    script = sta_script(settings, ("liberties", "verilog"), SCRIPT)
+    return in_work_dir(work_dir, f"basalt-dcalc-{calculator}-",
+                       lambda folder: _run(folder, script, calculator, expected))
 
 
 def run_calculators(liberties, verilog, top: str, sdc, spef, calculators: Iterable[str] = CALCULATORS,
@@ -144,16 +132,8 @@ def parse_output(text: str, calculator: str, where: str | None = None, expected:
             continue
         if done or not line.startswith("basalt "):
             raise OpenStaError(f"{where}, output line {number}: unexpected line {line!r}")
-        try:
-            fields = tcl.splitlist(line)
-        except tkinter.TclError as error:
-            raise OpenStaError(f"{where}, output line {number}: unreadable record {line!r} ({error})") from None
-        kind = fields[1] if len(fields) > 1 else ""
-        if kind not in RECORD_FIELDS:
-            raise OpenStaError(f"{where}, output line {number}: unknown record {line!r}")
-        if len(fields) - 2 != RECORD_FIELDS[kind]:
-            raise OpenStaError(f"{where}, output line {number}: {kind} record with {len(fields) - 2} fields: {line!r}")
-        records[kind].append((number, line, fields[2:]))
+        kind, fields = split_record(tcl, line, number, where, RECORD_FIELDS)
+        records[kind].append((number, line, fields))
     if section is not None:
         raise OpenStaError(f"{where}: report section {section} is not closed")
     if not done:

@@ -57,21 +57,42 @@ def run_opensta(liberties, verilog, top: str, sdc, spef=None, analysis: str = "m
         "spef": [spef or ""], "analysis": [analysis], "from": [from_pin or ""],
         "through": list(through), "to": [to_pin or ""], "paths": [str(paths)],
     }
+    script = sta_script(settings, ("liberties", "verilog", "through"), SCRIPT)
+    return in_work_dir(work_dir, "basalt-opensta-", lambda folder: _run(folder, script, analysis, expected))
+
+
+def sta_script(settings: dict[str, list], lists: tuple[str, ...], script: Path) -> str:
+    """Tcl that fills the array basalt, the keys in lists as Tcl lists, then sources script."""
     lines = []
     for key, values in settings.items():
         words = " ".join(_tcl_word(str(value)) for value in values)
-        if key in ("liberties", "verilog", "through"):
-            lines.append(f"set basalt({key}) [list {words}]")
-        else:
-            lines.append(f"set basalt({key}) {words}")
-    lines.append(f"source {_tcl_word(str(SCRIPT))}")
+        lines.append(f"set basalt({key}) [list {words}]" if key in lists else f"set basalt({key}) {words}")
+    lines.append(f"source {_tcl_word(str(script))}")
+    return "\n".join(lines) + "\n"
 
+
+def in_work_dir(work_dir, prefix: str, run):
+    """run(folder) in work_dir, made where missing, or in a temporary folder that goes afterwards."""
     if work_dir is None:
-        with tempfile.TemporaryDirectory(prefix="basalt-opensta-") as folder:
-            return _run(Path(folder), "\n".join(lines) + "\n", analysis, expected)
+        with tempfile.TemporaryDirectory(prefix=prefix) as folder:
+            return run(Path(folder))
     folder = Path(work_dir)
     folder.mkdir(parents=True, exist_ok=True)
-    return _run(folder, "\n".join(lines) + "\n", analysis, expected)
+    return run(folder)
+
+
+def split_record(tcl, line: str, number: int, where: str, record_fields: dict[str, int]) -> tuple[str, tuple]:
+    """A `basalt KIND ...` line's kind and fields; an unreadable, unknown or short record raises."""
+    try:
+        fields = tcl.splitlist(line)
+    except tkinter.TclError as error:
+        raise OpenStaError(f"{where}, output line {number}: unreadable record {line!r} ({error})") from None
+    kind = fields[1] if len(fields) > 1 else ""
+    if kind not in record_fields:
+        raise OpenStaError(f"{where}, output line {number}: unknown record {line!r}")
+    if len(fields) - 2 != record_fields[kind]:
+        raise OpenStaError(f"{where}, output line {number}: {kind} record with {len(fields) - 2} fields: {line!r}")
+    return kind, tuple(fields[2:])
 
 
 def _paths(files, kind: str) -> list[str]:
